@@ -1,0 +1,7 @@
+* trabrok_startup_wires
+.subckt trabrok_startup_wires ns nsb run vssa
+* estimated metal loads
+cw_ns ns vssa 5f
+cw_nsb nsb vssa 3f
+cw_run run vssa 8f
+.ends trabrok_startup_wires
