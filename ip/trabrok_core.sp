@@ -1,5 +1,5 @@
 * trabrok_core
-.subckt trabrok_core vfb vb out1 nbias pbias en enb tb0 tb1 tb2 tb3 tb4 vdda vssa
+.subckt trabrok_core vfb vb out1 c1 nbias pbias en enb tb0 tb1 tb2 tb3 tb4 vdda vssa
 
 * npn array: q1 16 units, q2 128 units, ptat leg 8 units, ring dummies
 xarr c1 c2 c3 vb e1 e2 e3 vssa trabrok_core_array

@@ -1,5 +1,5 @@
 * trabrok_stage2
-.subckt trabrok_stage2 out1 vref nbias bf bfb cs csb run vdda vssa
+.subckt trabrok_stage2 out1 vref nbias bf bfb ccs run vdda vssa
 
 * common source: weak inversion keeps out1 within 0.2 v between modes
 xmcs vref out1 vdda vdda sg13_hv_pmos w=200u l=0.5u ng=20 as=34e-12 ad=34e-12 ps=240u pd=240u
@@ -10,6 +10,14 @@ xmsf nf nbias vssa vssa sg13_hv_nmos w=110u l=2u ng=55 as=18.7e-12 ad=18.7e-12 p
 * fast fingers wait for the start-up to release, which the injector could not outrun
 xmsw vref bf nsw vssa sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
 xmsr nsw run nf vssa sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
+
+* small cc only with fast bias, whatever the logic asks
+xgn1 csb ccs ng vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xgn2 ng bf vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xgp1 csb ccs vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xgp2 csb bf vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xgin cs csb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xgip cs csb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
 * miller capacitor, always in
 xcc out1 vref cap_cmim w=20u l=20u

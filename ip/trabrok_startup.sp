@@ -1,14 +1,25 @@
 * trabrok_startup
-.subckt trabrok_startup out1 vref pbias run en vdda vssa
+.subckt trabrok_startup out1 vref vb c1 pbias run en vdda vssa
 
 * sense: ns starts at vssa and rises once the ptat copy outruns the trickle
-* trickle: two long narrow devices in series, about 0.35 ua
-xmt1 ns en nt vssa sg13_hv_nmos w=0.15u l=100u ng=1 as=0.05e-12 ad=0.05e-12 ps=1u pd=1u
-xmt2 nt en vssa vssa sg13_hv_nmos w=0.15u l=100u ng=1 as=0.05e-12 ad=0.05e-12 ps=1u pd=1u
-xms ns pbias vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+* copy: the ptat leg's own device and degeneration, 5 ua at the working point
+xms ns pbias s5 s5 sg13_hv_pmos w=2u l=1u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xrs5a vdda s5m vssa rppd w=1u l=110u
+xrs5b s5m s5 vssa rppd w=1u l=110u
+* trickle: about 0.9 ua, so the release comes near a fifth of the working current
+xmt1 ns en vssa vssa sg13_hv_nmos w=0.3u l=100u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+* hysteresis: once released, a small pull-up snaps ns to vdda
+xmhy ns nsb vdda vdda sg13_hv_pmos w=0.3u l=30u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
 * ns held low through fast supply ramps
 xcns ns vssa cap_cmim w=14u l=14u
 xmoff ns en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+
+* saturation detector: the core has a second stable state with vref near vdda,
+* where the cascodes run out of headroom and q1 saturates; it restarts the core
+xmsat nsat c1 vb vb sg13_hv_pmos w=1u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmst1 nsat en nst vssa sg13_hv_nmos w=0.15u l=100u ng=1 as=0.05e-12 ad=0.05e-12 ps=1u pd=1u
+xmst2 nst en vssa vssa sg13_hv_nmos w=0.15u l=100u ng=1 as=0.05e-12 ad=0.05e-12 ps=1u pd=1u
+xmsrs ns nsat vssa vssa sg13_hv_nmos w=1u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 * two inverters square up the release
 xmi1p nsb ns vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u

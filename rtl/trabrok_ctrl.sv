@@ -1,19 +1,22 @@
 // mode and enable control of the bandgap, vddl domain
 module trabrok_ctrl (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic en,
-  input  logic speed,
-  output logic core_on,
-  output logic bias_fast,
-  output logic cc_small,
-  output logic ready
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic       speed,
+  input  logic [4:0] trim_in,
+  output logic       core_on,
+  output logic       bias_fast,
+  output logic       cc_small,
+  output logic       ready,
+  output logic [4:0] trim
 );
 
   localparam int unsigned READY_CLOCKS = 512;
   localparam int unsigned GAP_CLOCKS   = 16;
   localparam int unsigned RW           = $clog2(READY_CLOCKS) + 1;
   localparam int unsigned GW           = $clog2(GAP_CLOCKS);
+  localparam logic [4:0]  TRIM_RESET   = 5'd16;
 
   logic          en_s1, speed_s1, speed_s2;
   logic [RW-1:0] on_cnt;
@@ -74,5 +77,9 @@ module trabrok_ctrl (
     end else if (want_fast) begin
       bias_fast <= 1'b1;
     end
+
+  // trim pins pass straight through, code 16 while in reset.
+  // each bit is one gate on rst_n, so a bit moves once and only toward its target
+  assign trim = rst_n ? trim_in : TRIM_RESET;
 
 endmodule

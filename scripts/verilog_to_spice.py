@@ -261,8 +261,11 @@ def spice_name(bit):
 def convert(verilog, top, subckt_pins, lib_dirs, power, ground):
     ports, widths, directions, instances, assigns = parse_module(verilog, top)
     for port in ports:
-        if widths.get(port) is not None:
-            raise NetlistError(f"bus port {port}: split ports before writing the netlist")
+        if port not in widths:
+            raise NetlistError(f"port {port} has no declaration")
+
+    # a bus port becomes one subcircuit port a bit, msb first as declared
+    port_bits = [bit for port in ports for bit in expr_bits(("sel", port, None, None), widths)]
 
     nets = Nets()
     for lhs, rhs in assigns:
@@ -278,16 +281,19 @@ def convert(verilog, top, subckt_pins, lib_dirs, power, ground):
         members.setdefault(nets.find(bit), []).append(bit)
     name_of = {}
     taken = {power.lower(): "supply", ground.lower(): "supply", "0": "ground", "gnd": "ground"}
-    for port in ports:
-        root = nets.find(port)
+    spice_ports = []
+    for bit in port_bits:
+        root = nets.find(bit)
         if root in name_of:
-            raise NetlistError(f"ports {name_of[root]} and {port} are one net: "
+            raise NetlistError(f"ports {name_of[root]} and {bit} are one net: "
                                "a SPICE subcircuit cannot alias two ports")
-        key = port.lower()
+        name = bit if "[" not in bit else spice_name(bit)
+        key = name.lower()
         if key in taken:
-            raise NetlistError(f"port {port} clashes with {taken[key]}")
-        name_of[root] = port
-        taken[key] = f"port {port}"
+            raise NetlistError(f"port {bit} clashes with {taken[key]}")
+        name_of[root] = name
+        taken[key] = f"port {bit}"
+        spice_ports.append(name)
 
     def node(bit):
         root = nets.find(bit)
@@ -338,10 +344,7 @@ def convert(verilog, top, subckt_pins, lib_dirs, power, ground):
         lines.append(" ".join(words))
         counts[cell] = counts.get(cell, 0) + 1
 
-    for port in ports:
-        if port not in widths:
-            raise NetlistError(f"port {port} has no declaration")
-    return ports, lines, counts
+    return spice_ports, lines, counts
 
 
 def main(argv=None):

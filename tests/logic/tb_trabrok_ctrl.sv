@@ -10,14 +10,17 @@ module tb_trabrok_ctrl;
   localparam real TCLK          = 100.0; // 10 MHz
   localparam int  RANDOM_CLOCKS = 40000;
   localparam int  MAX_CLOCKS    = 60000; // watchdog
+  localparam logic [4:0] TRIM_RESET = 5'd16;
 
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, speed = 1'b0;
+  logic [4:0] trim_in = 5'b01111;
   wire  core_on, bias_fast, cc_small, ready;
+  wire [4:0] trim;
   wire [3:0] outs = {core_on, bias_fast, cc_small, ready};  // $isunknown of a concatenation misreads
 
   trabrok_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .en(en), .speed(speed),
-    .core_on(core_on), .bias_fast(bias_fast), .cc_small(cc_small), .ready(ready)
+    .clk(clk), .rst_n(rst_n), .en(en), .speed(speed), .trim_in(trim_in),
+    .core_on(core_on), .bias_fast(bias_fast), .cc_small(cc_small), .ready(ready), .trim(trim)
   );
 
   always #(TCLK / 2) clk = ~clk;
@@ -32,8 +35,8 @@ module tb_trabrok_ctrl;
     else begin
       failed++;
       if (failed <= 30)
-        $display("FAIL at %0t, clock %0d: %s (core_on %b bias_fast %b cc_small %b ready %b)",
-                 $realtime, cyc, what, core_on, bias_fast, cc_small, ready);
+        $display("FAIL at %0t, clock %0d: %s (core_on %b bias_fast %b cc_small %b ready %b trim %b)",
+                 $realtime, cyc, what, core_on, bias_fast, cc_small, ready, trim);
     end
   endtask
 
@@ -75,8 +78,10 @@ module tb_trabrok_ctrl;
       check(bias_fast === 1'b0, "bias_fast is 0 in reset");
       check(cc_small === 1'b0,  "cc_small is 0 in reset");
       check(ready === 1'b0,     "ready is 0 in reset");
+      check(trim === TRIM_RESET, "trim is 16 in reset");
     end else begin
       check(!$isunknown(outs), "outputs are known");
+      check(trim === trim_in, "trim follows the pins");
       check(!(cc_small && !bias_fast), "never cc_small without bias_fast");
       check(core_on || (!bias_fast && !cc_small), "core off: both mode bits 0");
       check(core_on === en_q2, "core_on follows en through two flops");
@@ -123,6 +128,19 @@ module tb_trabrok_ctrl;
     #1;
     check(core_on === 1'b1 && bias_fast === 1'b0 && cc_small === 1'b0 && ready === 1'b0,
           "reset values at once, without a clock");
+    check(trim === TRIM_RESET, "trim 16 at once on reset");
+  end
+
+  always @(posedge rst_n) begin
+    #1;
+    check(trim === trim_in, "trim takes the pins at once on reset release");
+  end
+
+  // a trim bit only ever moves to its target: no glitch through another code
+  for (genvar k = 0; k < 5; k++) begin : g_trim_bit
+    always @(trim[k])
+      check(trim[k] === (rst_n ? trim_in[k] : TRIM_RESET[k]),
+            $sformatf("trim[%0d] moves only toward its target", k));
   end
 
   task automatic clocks(input int n);
@@ -158,10 +176,11 @@ module tb_trabrok_ctrl;
       rst_n = 1'b0;
       en = 1'b1;
       speed = 1'b0;
+      trim_in = (k == 0) ? 5'b01111 : 5'(urand(0, 31));
       clocks(2);
       watch_on = 1'b1;
       on_dipped = 1'b0;
-      #(0.1 * TCLK + k * 0.2 * TCLK);
+      #(0.1 * TCLK + k * 0.2 * TCLK + 1);   // 1 ns off: never on an edge
       rst_n = 1'b1;
       clocks(20);
       watch_on = 1'b0;
@@ -270,7 +289,8 @@ module tb_trabrok_ctrl;
         #(TCLK * urand(1, 9) / 10.0);
         rst_n = 1'b1;
       end else if (pick < 25) en = ~en;
-      else if (pick < 90) speed = ~speed;
+      else if (pick < 88) speed = ~speed;
+      else if (pick < 90) trim_in = 5'(urand(0, 31));
       else begin
         en = urand(0, 1);
         speed = urand(0, 1);
