@@ -41,8 +41,8 @@ bsteer vref 0 i=(v(vref)-1.2)*exp(-2.302585*v(steer))*u(7.5-v(steer))
 .nodeset v(vref)=1.2 v(xdut.out1)=2.6
 
 * the tied dummy npns leave near-singular nodes, so a fresh op can fail in gmin
-* stepping; 1 tohm from each node to ground mends that and moves vref by far less than 1 uv
-.options reltol=1e-4 rshunt=1e12
+* stepping; 1 tohm from each node to ground mends that and moves vref by less than 1 uv
+.options reltol=1e-4 rshunt=1e14
 
 .control
 set num_threads=1

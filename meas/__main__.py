@@ -61,7 +61,8 @@ def _settle(args):
         t_edge = edge_time(t, plot[args.edge_signal], args.threshold,
                            args.edge, after=args.after)
     rec = recovery_time(t, plot[args.signal], t_edge, args.band,
-                        args.reference, hold=args.hold, window=args.window)
+                        args.reference, hold=args.hold, window=args.window,
+                        final=args.final, expect=args.expect)
     _figure(args.name, rec * args.scale)
 
 
@@ -155,6 +156,8 @@ def _parser():
     s.add_argument("--hold", type=float, required=True)
     s.add_argument("--reference", type=float)
     s.add_argument("--window", type=float)
+    s.add_argument("--final", action="store_true")
+    s.add_argument("--expect", type=float, nargs=2, metavar=("LO", "HI"))
     s.add_argument("--plot", type=int)
     s.add_argument("--name", required=True)
     s.add_argument("--scale", type=float, default=1.0)

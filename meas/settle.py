@@ -69,7 +69,7 @@ def edge_time(t, c, threshold, direction, after=None):
 
 
 def recovery_time(t, v, t_edge, band, reference=None, *, hold,
-                  window=None):
+                  window=None, final=False, expect=None):
     """Seconds from t_edge until v enters [reference - band, reference +
     band] for the last time and stays there to the end of the record.
 
@@ -82,6 +82,13 @@ def recovery_time(t, v, t_edge, band, reference=None, *, hold,
     t_edge is outside the record, v never leaves the band after the edge,
     v is still outside the band at the end (never settled), or the record
     is too short after the entry.
+
+    With final=True the reference is the mean over the last `window`
+    seconds of the record instead (default: its last twentieth), for a
+    start-up that has no steady value before its edge. With expect=(lo,
+    hi), the reference and the last value must both lie in [lo, hi]: a
+    record stuck far from its working value settles at once and would
+    otherwise give a short time.
     """
     t, v = _series(t, v)
     band = float(band)
@@ -94,7 +101,24 @@ def recovery_time(t, v, t_edge, band, reference=None, *, hold,
     if not t[0] < t_edge < t[-1]:
         raise SettleError(f"the edge at {t_edge:.6g} s lies outside the "
                           f"record ({t[0]:.6g} to {t[-1]:.6g} s)")
-    if reference is None:
+    if reference is None and final:
+        w = (t[-1] - t_edge) / 20 if window is None else float(window)
+        if not 0 < w <= t[-1] - t_edge:
+            raise SettleError(
+                f"final window {w:.6g} s does not fit in the "
+                f"{t[-1] - t_edge:.6g} s after the edge")
+        a, b = t[-1] - w, t[-1]
+        inside = (t > a) & (t < b)
+        tw = np.concatenate(([a], t[inside], [b]))
+        vw = np.concatenate(([_at(t, v, a)], v[inside], [_at(t, v, b)]))
+        reference = float(np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2
+                          / (b - a))
+        spread = float(vw.max() - vw.min())
+        if spread > band:
+            raise SettleError(
+                f"v moves {spread:.6g} within the last {w:.6g} s, more "
+                f"than the band {band:.6g}: not settled at the end")
+    elif reference is None:
         w = (t_edge - t[0]) / 20 if window is None else float(window)
         if not 0 < w <= t_edge - t[0]:
             raise SettleError(
@@ -112,6 +136,16 @@ def recovery_time(t, v, t_edge, band, reference=None, *, hold,
                 f"v moves {spread:.6g} within the {w:.6g} s before the edge, "
                 f"more than the band {band:.6g}: no steady reference")
     reference = float(reference)
+    if expect is not None:
+        low, high = (float(x) for x in expect)
+        if not low <= reference <= high:
+            raise SettleError(
+                f"reference {reference:.6g} lies outside the expected "
+                f"range {low:.6g} to {high:.6g}")
+        if not low <= v[-1] <= high:
+            raise SettleError(
+                f"v ends at {v[-1]:.6g}, outside the expected range "
+                f"{low:.6g} to {high:.6g}")
     hi, lo = reference + band, reference - band
     first = int(np.searchsorted(t, t_edge, side="right"))
     dev = v[first:] - reference

@@ -231,3 +231,69 @@ def test_cli_failures_print_error_and_exit_2(tmp_path, case):
     assert rc == 2
     assert out.startswith("Error: "), out
     assert " = " not in out
+
+
+def startup(t, final=REF, tau=TAU):
+    """rise from 0 V at T_EDGE toward final"""
+    v = np.zeros_like(t)
+    after = t >= T_EDGE
+    v[after] = final * (1 - np.exp(-(t[after] - T_EDGE) / tau))
+    return v
+
+
+def test_final_reference_times_a_start_up():
+    t = grid()
+    rec = recovery_time(t, startup(t), T_EDGE, BAND, hold=100e-9,
+                        final=True)
+    assert rec == pytest.approx(TAU * math.log(REF / BAND), rel=0.01)
+
+
+def test_final_reference_not_settled_raises():
+    t = grid()
+    with pytest.raises(SettleError, match="not settled at the end"):
+        recovery_time(t, startup(t, tau=400e-9), T_EDGE, BAND, hold=100e-9,
+                      final=True)
+
+
+@pytest.mark.parametrize("level", [0.0, 3.3], ids=["stuck_low", "stuck_high"])
+def test_expect_rejects_a_stuck_record(level):
+    t = grid()
+    v = np.full_like(t, level)
+    v[t >= T_EDGE] -= STEP * np.exp(-(t[t >= T_EDGE] - T_EDGE) / 2e-9)
+    # without the range a stuck output recovers at once
+    assert recovery_time(t, v, T_EDGE, BAND, hold=100e-9) < 20e-9
+    with pytest.raises(SettleError, match="expected range"):
+        recovery_time(t, v, T_EDGE, BAND, hold=100e-9,
+                      expect=(1.16, 1.24))
+
+
+def test_expect_rejects_a_record_that_ends_elsewhere():
+    t = grid()
+    v = kick(t)
+    v[t > 1.9e-6] = 0.5
+    with pytest.raises(SettleError):
+        recovery_time(t, v, T_EDGE, BAND, hold=50e-9, expect=(1.16, 1.24))
+
+
+def test_expect_passes_a_working_record():
+    t = grid()
+    rec = recovery_time(t, kick(t), T_EDGE, BAND, hold=100e-9,
+                        expect=(1.16, 1.24))
+    assert rec == pytest.approx(TAU * math.log(STEP / BAND), rel=0.01)
+
+
+def test_cli_expect_and_final(tmp_path):
+    t = grid()
+    raw = tmp_path / "up.raw"
+    write_raw(raw, {"time": t, "v(vref)": startup(t)})
+    code, out = meas_cli("settle", raw, "--signal", "v(vref)", "--edge-time",
+                         T_EDGE, "--final", "--expect", 1.16, 1.24, "--band",
+                         BAND, "--hold", 100e-9, "--name", "t_us",
+                         "--scale", 1e6)
+    assert code == 0, out
+    assert figure(out, "t_us") == pytest.approx(
+        TAU * math.log(REF / BAND) * 1e6, rel=0.01)
+    code, out = meas_cli("settle", raw, "--signal", "v(vref)", "--edge-time",
+                         T_EDGE, "--final", "--expect", 2.0, 3.0, "--band",
+                         BAND, "--hold", 100e-9, "--name", "t_us")
+    assert code == 2 and out.startswith("Error:")
