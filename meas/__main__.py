@@ -55,12 +55,19 @@ def _settle(args):
     t = plot.scale
     if plot.scale_name.lower() != "time":
         raise _Failure(f"{path}: scale is {plot.scale_name}, not time")
+    keep = slice(None)
+    if args.stop is not None:
+        if not t[0] < args.stop <= t[-1]:
+            raise _Failure(f"{path}: --stop {args.stop:.6g} s lies outside "
+                           f"the record ({t[0]:.6g} to {t[-1]:.6g} s)")
+        keep = t <= args.stop
+        t = t[keep]
     if args.edge_time is not None:
         t_edge = args.edge_time
     else:
-        t_edge = edge_time(t, plot[args.edge_signal], args.threshold,
+        t_edge = edge_time(t, plot[args.edge_signal][keep], args.threshold,
                            args.edge, after=args.after)
-    rec = recovery_time(t, plot[args.signal], t_edge, args.band,
+    rec = recovery_time(t, plot[args.signal][keep], t_edge, args.band,
                         args.reference, hold=args.hold, window=args.window,
                         final=args.final, expect=args.expect)
     _figure(args.name, rec * args.scale)
@@ -157,6 +164,7 @@ def _parser():
     s.add_argument("--reference", type=float)
     s.add_argument("--window", type=float)
     s.add_argument("--final", action="store_true")
+    s.add_argument("--stop", type=float)
     s.add_argument("--expect", type=float, nargs=2, metavar=("LO", "HI"))
     s.add_argument("--plot", type=int)
     s.add_argument("--name", required=True)

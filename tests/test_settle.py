@@ -297,3 +297,24 @@ def test_cli_expect_and_final(tmp_path):
                          T_EDGE, "--final", "--expect", 2.0, 3.0, "--band",
                          BAND, "--hold", 100e-9, "--name", "t_us")
     assert code == 2 and out.startswith("Error:")
+
+
+def test_cli_stop_crops_the_record(tmp_path):
+    # a start-up to REF, then a second step at 1.5 us that --stop leaves out
+    t = grid()
+    v = startup(t)
+    v[t >= 1.5e-6] += 10e-3
+    raw = tmp_path / "two.raw"
+    write_raw(raw, {"time": t, "v(vref)": v})
+    args = ["settle", raw, "--signal", "v(vref)", "--edge-time", T_EDGE,
+            "--final", "--window", 50e-9, "--band", BAND, "--hold", 100e-9,
+            "--name", "t_ns", "--scale", 1e9]
+    code, out = meas_cli(*args, "--stop", 1.45e-6)
+    assert code == 0, out
+    assert figure(out, "t_ns") == pytest.approx(
+        TAU * math.log(REF / BAND) * 1e9, rel=0.01)
+    code, out = meas_cli(*args)
+    assert code == 0, out
+    assert figure(out, "t_ns") > 499
+    code, out = meas_cli(*args, "--stop", 3e-6)
+    assert code == 2 and "outside" in out
