@@ -1,12 +1,30 @@
 SIGNOFF ?= signoff
+PYTHON  ?= python3
 CONFIG  := signoff/trabrok.toml
 CORNER  ?= tt
+BENCHES := top trim drift kick_fast kick_lp loop idd psrr startup mode seq lvl lvok ctrl logic
 
-.PHONY: all test main ci-deps clean
+.PHONY: all main test pytest signoff clean $(addprefix bench-,$(BENCHES))
 
-all:
+all: ctrl
 
 -include mk/*.mk
+
+# the whole circuit at the typical corner
+main: ctrl
+	$(SIGNOFF) sim $(CONFIG) top --corner $(CORNER)
+
+# one bench at one corner: make bench-kick_fast CORNER=ss_cold
+$(addprefix bench-,$(BENCHES)): bench-%: ctrl
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: ctrl
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest logic-test signoff
 
 clean:
 	rm -rf build

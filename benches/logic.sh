@@ -49,6 +49,7 @@ run() {
     die "$tb ($view): vvp exit $vvp_rc with no failed check"
   fi
   grep -E "^FAIL" "$log" | head -n 5 || true
+  sed -nE "s/^$tb: (core_on dips .*)/logic: $tb ($view) \1/p" "$log"
   echo "logic: $tb ($view) passed $passed, failed $failed"
   failures=$((failures + failed))
 

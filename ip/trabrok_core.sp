@@ -84,10 +84,11 @@ xmc3 pbias vcas c3 vssa sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7e-12 ad=1.7e-12 ps=1
 xmtc vcas enb vdda vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
 xmcb vcas vcas vfb vssa sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
 
-* mirror: small devices keep its pole far above fu, 0.28 v of degeneration sets the match
+* mirror: 0.28 v of degeneration sets the match; wide enough that vsg leaves out1
+* 0.3 v of vds in low power (mode offset), small enough for a pole near 11 fu
 * bulks on their sources: own wells, no body effect in the headroom
-xmm1 d1 d1 s1 s1 sg13_hv_pmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
-xmm2 out1 d1 s2 s2 sg13_hv_pmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
+xmm1 d1 d1 s1 s1 sg13_hv_pmos w=16u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=19.4u pd=19.4u
+xmm2 out1 d1 s2 s2 sg13_hv_pmos w=16u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=19.4u pd=19.4u
 xrd1 vdda s1 vssa rppd w=1u l=110u
 xrd2 vdda s2 vssa rppd w=1u l=110u
 

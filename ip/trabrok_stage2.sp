@@ -4,9 +4,10 @@
 * common source: weak inversion keeps out1 within 0.2 v between modes
 xmcs vref out1 vdda vdda sg13_hv_pmos w=200u l=0.5u ng=20 as=34e-12 ad=34e-12 ps=240u pd=240u
 
-* sink: 5 fingers of the 5 ua diode in low power, 55 more in fast
-xmslp vref nbias vssa vssa sg13_hv_nmos w=10u l=2u ng=5 as=1.7e-12 ad=1.7e-12 ps=14u pd=14u
-xmsf nf nbias vssa vssa sg13_hv_nmos w=110u l=2u ng=55 as=18.7e-12 ad=18.7e-12 ps=154u pd=154u
+* sink: 10 fingers of the 5 ua diode in low power, 50 more in fast
+* 50 ua in low power halves out1's move between modes against 25 ua
+xmslp vref nbias vssa vssa sg13_hv_nmos w=20u l=2u ng=10 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
+xmsf nf nbias vssa vssa sg13_hv_nmos w=100u l=2u ng=50 as=17e-12 ad=17e-12 ps=140u pd=140u
 * fast fingers wait for the start-up to release, which the injector could not outrun
 xmsw vref bf nsw vssa sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
 xmsr nsw run nf vssa sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
@@ -30,9 +31,9 @@ xslp2 ncl bf out1 vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36e-12 ad=1.36e-12 ps
 * while out, its plate is held at a replica of out1 in low power
 xshd1 ncl csb nhm vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 xshd2 nhm bfb vhold vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
-* replica: one cs finger at the low-power density, 1.25 ua
+* replica: one cs finger at the low-power density, 2.5 ua
 xmrep vhold vhold vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u
-xmrs vhold nbias vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+xmrs vhold nbias vssa vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 xw out1 vref ncl nf vssa trabrok_stage2_wires
 .ends trabrok_stage2

@@ -78,8 +78,8 @@ module trabrok_ctrl (
       bias_fast <= 1'b1;
     end
 
-  // trim pins pass straight through, code 16 while in reset.
-  // each bit is one gate on rst_n, so a bit moves once and only toward its target
+  // trim code, 16 while in reset.
+  // each bit is one gate from rst_n, so no bit glitches at a reset edge
   assign trim = rst_n ? trim_in : TRIM_RESET;
 
 endmodule

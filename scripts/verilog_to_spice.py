@@ -2,8 +2,9 @@
 """Type out a Yosys gate netlist as a SPICE subcircuit of kit stdcells.
 
 Pin order comes from the kit's stdcell SPICE .subckt lines, pin directions
-from its Liberty. Power pins VDD and VSS go to the supply ports. The kit's
-subcircuits are not included: the simulator setup supplies them.
+from its Liberty. Power pins VDD and VSS go to the supply ports. A bus port
+becomes one subcircuit port a bit, named NAME_INDEX, in its declared order.
+The kit's subcircuits are not included: the simulator setup supplies them.
 """
 
 import argparse

@@ -160,6 +160,7 @@ module tb_trabrok_ctrl;
   endtask
 
   int c0;
+  int release_dips = 0;
 
   initial begin
     repeat (MAX_CLOCKS) @(posedge clk);
@@ -185,7 +186,9 @@ module tb_trabrok_ctrl;
       clocks(20);
       watch_on = 1'b0;
       check(!on_dipped, $sformatf("core_on stays 1 through reset release, phase %0d/5", k));
+      release_dips += on_dipped;
     end
+    $display("tb_trabrok_ctrl: core_on dips at reset release with en high: %0d of 5", release_dips);
 
     // ready exactly 512 clocks after reset release
     rst_n = 1'b0;

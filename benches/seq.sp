@@ -1,0 +1,31 @@
+seq
+* power sequencing: vdda up with vddl at 0 v and every logic pin low; vref must come up in low power at code 16
+
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddl vddl 0 0
+vss vssa 0 0
+rpin0 vddl pins 200
+xdut vdda vssa vddl vref pins pins pins pins pins pins pins pins pins ready trabrok
+cl vref vssa 5p
+cready ready 0 20f
+
+.include ../ip/trabrok.sp
+.include ../ip/trabrok_analog.sp
+.options reltol=1e-4 method=gear
+.tran 10n 40u
+
+.control
+set num_threads=1
+save v(vref) i(vdda) v(xdut.bf) v(xdut.tb4) v(xdut.tb3) v(xdut.on)
+run
+meas tran vref_v find v(vref) at=39.9u
+meas tran i_seq avg i(vdda) from=35u to=40u
+meas tran bf_v find v(xdut.bf) at=39.9u
+meas tran tb4_v find v(xdut.tb4) at=39.9u
+meas tran tb3_v find v(xdut.tb3) at=39.9u
+meas tran on_v find v(xdut.on) at=39.9u
+let idd_ua = -i_seq * 1e6
+print idd_ua
+write seq.raw v(vref)
+.endc
+.end
