@@ -49,9 +49,10 @@ xl_t1 trim_1 y1 yb1 0 0 vddl vdda 0 trabrok_lvl
 xl_t0 trim_0 y0 yb0 0 0 vddl vdda 0 trabrok_lvl
 cready ready 0 20f
 
-* psp stalls at clock edges with the default trapezoidal rule
+* the kit's psp stalls at input edges ("timestep too small") with the default
+* rule, and with gear too once a step may exceed 0.2 ns
 .options method=gear reltol=1e-4
-.tran 0.2n 4.6u
+.tran 0.2n 4.6u 0 0.2n
 
 .control
 set num_threads=1

@@ -48,6 +48,7 @@ run() {
     tail -n 20 "$log" >&2
     die "$tb ($view): vvp exit $vvp_rc with no failed check"
   fi
+  ((passed + failed > 0)) || die "$tb ($view) checked nothing"
   grep -E "^FAIL" "$log" | head -n 5 || true
   sed -nE "s/^$tb: (core_on dips .*)/logic: $tb ($view) \1/p" "$log"
   echo "logic: $tb ($view) passed $passed, failed $failed"

@@ -1,21 +1,21 @@
 top
 * whole circuit: supplies up, reset released, speed to fast through the logic and level shifters, then a kick
 
-.param tkick=15u
+.param tkick=8u
 vdda vdda 0 pwl(0 0 1u {vdd})
-vddl vddl 0 pwl(0 0 2u 0 3u {vddl})
+vddl vddl 0 pwl(0 0 1u 0 2u {vddl})
 vss vssa 0 0
 
 * logic pins from 200 ohm drivers with 1 ns edges
-vclk sclk 0 pulse(0 {vddl} 3.05u 1n 1n 49n 100n)
+vclk sclk 0 pulse(0 {vddl} 2.05u 1n 1n 49n 100n)
 rclk sclk clk 200
-vrst srst 0 pwl(0 0 4u 0 4.001u {vddl})
+vrst srst 0 pwl(0 0 2.5u 0 2.501u {vddl})
 rrst srst rst_n 200
-ven sen 0 pwl(0 0 2u 0 3u {vddl})
+ven sen 0 pwl(0 0 1u 0 2u {vddl})
 ren sen en 200
-vspd sspd 0 pwl(0 0 8u 0 8.001u {vddl})
+vspd sspd 0 pwl(0 0 3u 0 3.001u {vddl})
 rspd sspd speed 200
-vtr4 str4 0 pwl(0 0 2u 0 3u {vddl})
+vtr4 str4 0 pwl(0 0 1u 0 2u {vddl})
 rtr4 str4 trim4 200
 vtr0 str0 0 0
 rtr3 str0 trim3 200
@@ -40,18 +40,18 @@ xkick vref kick kickb vdda vssa kicker
 .include ../ip/trabrok.sp
 .include ../ip/trabrok_analog.sp
 .include kicker.sp
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear chgtol=1e-13
 .tran 1n {tkick+1.5u}
 
 .control
 set num_threads=1
 save v(vref) v(kick) v(xdut.bf) v(xdut.ccs) v(xdut.on) i(vdda)
 run
-meas tran vref_before find v(vref) at=14.99u
-meas tran vref_min min v(vref) from=15u to=16.5u
+meas tran vref_before find v(vref) at=7.99u
+meas tran vref_min min v(vref) from=8u to=9.5u
 meas tran t_bias_fast when v(xdut.bf)=1.65 rise=1
 meas tran t_cc_small when v(xdut.ccs)=1.65 rise=1
-meas tran core_on_min min v(xdut.on) from=1.5u to=16.5u
+meas tran core_on_min min v(xdut.on) from=1.5u to=9.5u
 let step_mv = (vref_before - vref_min) * 1e3
 print step_mv
 write top.raw v(vref) v(kick)

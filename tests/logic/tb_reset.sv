@@ -3,9 +3,8 @@
 // reset from the unknown power-up state: no output may stay x or z
 module tb_reset;
 
-  localparam real TCLK   = 100.0;
-  localparam int  TRIALS = 200;
-
+  localparam real TCLK    = 100.0;
+  localparam int  TRIALS  = 200;
   localparam int  OUTPUTS = 9;
 
   logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, speed = 1'b0;
