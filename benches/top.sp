@@ -40,8 +40,9 @@ xkick vref kick kickb vdda vssa kicker
 .include ../ip/trabrok.sp
 .include ../ip/trabrok_analog.sp
 .include kicker.sp
-.options reltol=1e-4 method=gear chgtol=1e-13
-.tran 1n {tkick+1.5u}
+* steps held under 0.2 ns: the stdcell flops stall the solver at input edges otherwise
+.options reltol=1e-4 method=gear
+.tran 1n {tkick+1.5u} 0 0.2n
 
 .control
 set num_threads=1

@@ -48,3 +48,38 @@ Q1's collector) pulls the release node low whenever VB rises more than a
 threshold above the collector, so that state restarts the core and is no longer
 an equilibrium. DC and AC benches take their operating point from a transient
 from zero (`optran`) and check that VREF lies within 40 mV of 1.200 V.
+
+## Mode offset of 3.2 mV
+
+VREF moved 3.2 mV between the modes at one code, six times the budget. With a
+W 4 um mirror, its output (out1) sat 0.36 V below the mirror's source in low
+power, near the edge of saturation, so the mirror's output resistance and the
+first stage's gain fell when out1 rose between modes.
+Fix: mirror W 16 um (VSG 0.83 V instead of 1.04 V) and the low-power sink
+raised from 25 to 50 uA, which shrinks out1's move from 170 to 141 mV. The
+mode offset is now 0.53 mV at tt.
+
+## Low-power mode lost regulation at ff_hot
+
+Before the fix above, VREF in low power at ff_hot stood between 1.5 and 2.1 V
+and swung by 0.6 V within 1 us in the kick_lp and loop benches. With the wider
+mirror and the 50 uA sink, kick_lp at ff_hot recovers in 299 ns. The mechanism
+of the failure was not isolated.
+
+## Stdcell netlist stalled the transient
+
+The control logic on the kit's stdcell transistors stopped with "timestep too
+small" at clock and data edges (ngspice names node clk), with gear and
+reltol 1e-4. It was reproduced with 20 bare sg13g2_dfrbpq_1 flops.
+Fix: benches that simulate the stdcell netlist cap the step at 0.2 ns; caps of
+0.5 ns and 1 ns still failed, so the fix is empirical.
+
+## AC return ratio disagrees with the transient (open)
+
+The loop bench's double injection at VREF gives plausible margins at some loads
+and corners, but at others its return ratio starts at 180 deg, which would be a
+latch; the kick benches at the same points recover cleanly. Supply rejection
+from .ac at 10 Hz came out 60 dB worse than a transient supply step, although
+each block's AC response (core, stage 2, start-up) matched its DC derivative
+within 1%. The cause is not found; supply rejection is measured by transient,
+and the phase-margin rows stay open where the AC figure is missing.
