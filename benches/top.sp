@@ -1,7 +1,7 @@
 top
 * whole circuit: supplies up, reset released, speed to fast through the logic and level shifters, then a kick
 
-.param tkick=8u
+.param tkick=7.2u
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u 0 2u {vddl})
 vss vssa 0 0
@@ -42,17 +42,17 @@ xkick vref kick kickb vdda vssa kicker
 .include kicker.sp
 * steps held under 0.2 ns: the stdcell flops stall the solver at input edges otherwise
 .options reltol=1e-4 method=gear
-.tran 1n {tkick+1.5u} 0 0.2n
+.tran 1n {tkick+0.8u} 0 0.2n
 
 .control
 set num_threads=1
 save v(vref) v(kick) v(xdut.bf) v(xdut.ccs) v(xdut.on) i(vdda)
 run
-meas tran vref_before find v(vref) at=7.99u
-meas tran vref_min min v(vref) from=8u to=9.5u
+meas tran vref_before find v(vref) at=7.19u
+meas tran vref_min min v(vref) from=7.2u to=8u
 meas tran t_bias_fast when v(xdut.bf)=1.65 rise=1
 meas tran t_cc_small when v(xdut.ccs)=1.65 rise=1
-meas tran core_on_min min v(xdut.on) from=1.5u to=9.5u
+meas tran core_on_min min v(xdut.on) from=1.5u to=8u
 let step_mv = (vref_before - vref_min) * 1e3
 print step_mv
 write top.raw v(vref) v(kick)
