@@ -1,47 +1,50 @@
 trim
 .include ../ip/trabrok_analog.sp
 
-.param code=16 supply={vdd} fast=0
-* bit k of the code puts its r2 segment in while tbk is low
-.param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
-.param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+* each analysis is a dc sweep of vsteer, a walk: code, supply and mode are
+* functions of the sweep position, set per walk by the parameters below
+.param aim=1.19 fast=1 xa=23 ca=31 xb=54 cb=0 p0=3.3 p1=3.3 p2=3.3
+vsteer steer 0 0
+bcode code 0 v=pwl(v(steer), 0,16, 8,16, {xa},{ca}, {xb},{cb}, 100,{cb})
 
-vdda vdda 0 {supply}
+* supply: {vdd} plus the walk's offset
+vdda nsup 0 {vdd}
+bwalk vdda nsup v=pwl(v(steer), 0,{p0}, 24,{p0}, 27,{p1}, 33,{p2}, 100,{p2})-{vdd}
 vss vssa 0 0
 
-* controls
-ven sen 0 {supply}
+* controls follow the supply; trim bit k is in while tbk is low
+ben sen 0 v=v(vdda)
 ren sen en 1k
 venb senb 0 0
 renb senb enb 1k
-vbf sbf 0 {supply*fast}
+bbf sbf 0 v=v(vdda)*{fast}
 rbf sbf bf 1k
-vbfb sbfb 0 {supply*(1-fast)}
+bbfb sbfb 0 v=v(vdda)*{1-fast}
 rbfb sbfb bfb 1k
-vccs sccs 0 {supply*fast}
+bccs sccs 0 v=v(vdda)*{fast}
 rccs sccs ccs 1k
-vt4 st4 0 {supply*(1-b4)}
+bt4 st4 0 v=v(vdda)*(1-floor((v(code)+0.5)/16)+2*floor((v(code)+0.5)/32))
 rt4 st4 tb4 1k
-vt3 st3 0 {supply*(1-b3)}
+bt3 st3 0 v=v(vdda)*(1-floor((v(code)+0.5)/8)+2*floor((v(code)+0.5)/16))
 rt3 st3 tb3 1k
-vt2 st2 0 {supply*(1-b2)}
+bt2 st2 0 v=v(vdda)*(1-floor((v(code)+0.5)/4)+2*floor((v(code)+0.5)/8))
 rt2 st2 tb2 1k
-vt1 st1 0 {supply*(1-b1)}
+bt1 st1 0 v=v(vdda)*(1-floor((v(code)+0.5)/2)+2*floor((v(code)+0.5)/4))
 rt1 st1 tb1 1k
-vt0 st0 0 {supply*(1-b0)}
+bt0 st0 0 v=v(vdda)*(1-floor(v(code)+0.5)+2*floor((v(code)+0.5)/2))
 rt0 st0 tb0 1k
 
 xdut vref en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa trabrok_analog
 
-* a plain op lands on the latched state (vref near vdda) whatever the nodesets,
-* so each point is a dc sweep of vsteer: vref starts pinned at 1.2 v through 1 ohm,
-* the pin weakens a decade a step and is exactly zero at the last step, which is read
-vsteer steer 0 0
-bsteer vref 0 i=(v(vref)-1.2)*exp(-2.302585*v(steer))*u(7.5-v(steer))
-.nodeset v(vref)=1.2 v(xdut.out1)=2.6
+* a fresh op often fails (gmin and source stepping) away from code 16, and a
+* change of mode within a walk fails too; so every walk keeps one mode and starts
+* at code 16 with vref pinned through 1 ohm near its expected value (aim); the pin
+* weakens a decade a step and is exactly zero from step 8, and every later point,
+* other codes included, follows from the one before
+bsteer vref 0 i=(v(vref)-{aim})*exp(-2.302585*v(steer))*u(7.5-v(steer))
 
-* the tied dummy npns leave near-singular nodes, so a fresh op can fail in gmin
-* stepping; 1 tohm from each node to ground mends that and moves vref by less than 1 uv
+* the tied dummy npns leave near-singular nodes; 1 tohm from each node to
+* ground mends that and moves vref by less than 1 uv
 .options reltol=1e-4 rshunt=1e14
 
 .control
@@ -49,114 +52,81 @@ set num_threads=1
 save v(vref) i(vdda)
 
 let vcorner = @vdda[dc]
-compose supplies values 3.3 3.0 3.6 3.3 3.0 3.6
-compose modes values 1 1 1 0 0 0
 let vcode = vector(32) * 0
 let vcase = vector(6) * 0
-let phase = 1
-let lo = 0
-let hi = 31
-let case = 0
+compose steps values 24 27 33
+let k = 0
+let mode = 0
+let level = 1
 let code = 16
-let supply = 3.3
-let fast = 1
-let vr = 0
-let ir = 0
-let good = 1
 let conducts = 1
 let corner_mv = 999
 
-* phase 1: bisection for the code nearest 1.200 v, fast, 3.3 v, 25 c
-* phase 2: that code at 3.0, 3.3 and 3.6 v in both modes, 25 c
-* phase 3: that code, fast, at the corner's own supply and temperature
-* reset starts each point afresh (a point solved after others can fail to converge)
-* and keeps the sample's mismatch, but restores the corner's temperature
-while phase < 4
-  if phase eq 1
-    if hi - lo > 1
-      let code = floor((lo + hi + 1) / 2)
-    else
-      if vcode[lo] eq 0
-        let code = lo
-      else
-        let code = hi
-      end
-    end
+* every code, fast, 3.3 v, 25 c: up from 16 to 31, then down to 0
+option temp=25
+dc vsteer 0 54 1
+let vcode = v(vref)[23,54]
+let k = 0
+while k < 16
+  let swap = vcode[k]
+  let vcode[k] = vcode[31 - k]
+  let vcode[31 - k] = swap
+  let k = k + 1
+end
+if vecmax(abs(v(vref)[23,54] - 1.2)) > 0.1
+  let conducts = 0
+end
+if vecmin(-i(vdda)[23,54]) < 40e-6
+  let conducts = 0
+end
+let code = 0
+let k = 1
+while k < 32
+  if abs(vcode[k] - 1.2) < abs(vcode[code] - 1.2)
+    let code = k
   end
-  if phase eq 2
-    let supply = supplies[case]
-    let fast = modes[case]
-  end
-  if phase eq 3
-    let supply = vcorner
-    let fast = 1
-  end
+  let k = k + 1
+end
+let aim = vcode[16]
 
-  alterparam code = $&code
-  alterparam supply = $&supply
-  alterparam fast = $&fast
+* that code at 3.3, 3.0 and 3.6 v, 25 c, fast then low power
+alterparam aim = $&aim
+alterparam xa = 24
+alterparam ca = $&code
+alterparam xb = 25
+alterparam cb = $&code
+alterparam p1 = 3.0
+alterparam p2 = 3.6
+while mode < 2
+  let level = 1 - mode
+  alterparam fast = $&level
   reset
-  if phase < 3
-    option temp=25
-  end
-
-  * solve, then prove the core conducts
-  let vr = 0
-  let ir = 0
-  dc vsteer 0 8 1
-  let vr = v(vref)[8]
-  let ir = -i(vdda)[8]
-  let good = 1
-  if abs(vr - 1.2) > 0.1
-    let good = 0
-  end
-  if ir < 40e-6
-    let good = 0
-  end
-  if good eq 0
-    if phase < 3
+  option temp=25
+  dc vsteer 0 33 1
+  let k = 0
+  while k < 3
+    let vcase[3 * mode + k] = v(vref)[steps[k]]
+    if abs(v(vref)[steps[k]] - 1.2) > 0.1
       let conducts = 0
-      let phase = 4
     end
+    if -i(vdda)[steps[k]] < 40e-6
+      let conducts = 0
+    end
+    let k = k + 1
   end
+  let mode = mode + 1
+end
 
-  * record, choose the next point
-  if phase eq 3
-    if good eq 1
-      let corner_mv = (vr - 1.2) * 1e3
-    end
-    let phase = 4
-  end
-  if phase eq 2
-    let vcase[case] = vr
-    let case = case + 1
-    if case > 5
-      let phase = 3
-    end
-  end
-  if phase eq 1
-    let vcode[code] = vr
-    if hi - lo > 1
-      if vr < 1.2
-        let lo = code
-      else
-        let hi = code
-      end
-    end
-    if hi - lo < 2
-      if vcode[lo] > 0
-        if vcode[hi] > 0
-          if abs(vcode[lo] - 1.2) > abs(vcode[hi] - 1.2)
-            let code = hi
-          else
-            let code = lo
-          end
-          let vcase[0] = vcode[code]
-          let case = 1
-          let phase = 2
-        end
-      end
-    end
+* that code, fast, at the corner's own supply and temperature (reset restores it)
+alterparam fast = 1
+alterparam p0 = $&vcorner
+alterparam p1 = $&vcorner
+alterparam p2 = $&vcorner
+reset
+dc vsteer 0 24 1
+if abs(v(vref)[24] - 1.2) < 0.1
+  if -i(vdda)[24] > 40e-6
+    let corner_mv = (v(vref)[24] - 1.2) * 1e3
   end
 end
 

@@ -8,15 +8,17 @@ xmcs vref out1 vdda vdda sg13_hv_pmos w=200u l=0.5u ng=20 as=34e-12 ad=34e-12 ps
 * 50 ua in low power halves out1's move between modes against 25 ua
 xmslp vref nbias vssa vssa sg13_hv_nmos w=20u l=2u ng=10 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
 xmsf nf nbias vssa vssa sg13_hv_nmos w=100u l=2u ng=50 as=17e-12 ad=17e-12 ps=140u pd=140u
-* fast fingers wait for the start-up to release, which the injector could not outrun
+* fast fingers wait for the start-up's delayed release
 xmsw vref bf nsw vssa sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
 xmsr nsw run nf vssa sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
 
-* small cc only with fast bias, whatever the logic asks
-xgn1 csb ccs ng vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
-xgn2 ng bf vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+* small cc only with fast bias running, whatever the logic asks
+xgn1 csb ccs ng vssa sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.5e-12 ad=0.5e-12 ps=3.2u pd=3.2u
+xgn2 ng bf ng2 vssa sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.5e-12 ad=0.5e-12 ps=3.2u pd=3.2u
+xgn3 ng2 run vssa vssa sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.5e-12 ad=0.5e-12 ps=3.2u pd=3.2u
 xgp1 csb ccs vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xgp2 csb bf vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xgp3 csb run vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xgin cs csb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xgip cs csb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 

@@ -12,7 +12,10 @@ xmt1 ns en vssa vssa sg13_hv_nmos w=0.3u l=100u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.
 xmhy ns nsb vdda vdda sg13_hv_pmos w=0.3u l=30u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
 * ns held low through fast supply ramps
 xcns ns vssa cap_cmim w=14u l=14u
-xmoff ns en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+* held low while disabled, so an enable edge starts from the engaged state
+xmeni enl en vssa vssa sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+xmenp enl en vdda vdda sg13_hv_pmos w=0.6u l=0.5u ng=1 as=0.2e-12 ad=0.2e-12 ps=1.9u pd=1.9u
+xmoff ns enl vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
 
 * saturation detector: the core has a second stable state with vref near vdda,
 * where the cascodes run out of headroom and q1 saturates; it restarts the core
@@ -24,14 +27,26 @@ xmsrs ns nsat vssa vssa sg13_hv_nmos w=1u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=2
 * two inverters square up the release
 xmi1p nsb ns vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
 xmi1n nsb ns vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
-xmi2p run nsb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
-xmi2n run nsb vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmi2p rn nsb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmi2n rn nsb vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
-* while run is low: hold the second stage off and lift vref
+* run follows the release by a few us: the fast sink fingers and the small cc
+* wait until the low-power loop holds vref, else 300 ua pulls it down first
+xmdp nd nsb vdda vdda sg13_hv_pmos w=0.3u l=20u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+xmdn nd nsb vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xcd nd vssa cap_cmim w=14u l=14u
+xmd1p ndb nd vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+xmd1n ndb nd vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+xmd2p run ndb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmd2n run ndb vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+
+* until the release: hold the second stage off and lift vref
 * the pull-up is wide: during a 1 us supply ramp it must outrun the miller capacitors
-xmpu out1 run vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.4e-12 ps=28u pd=14u
+xmpu out1 rn vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.4e-12 ps=28u pd=14u
 * injector: about 50 ua, above divider, sink and core at the release point
-xminj vref run vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+* it stays off while disabled, when vref is pulled to vssa
+xminj vref rn ninj vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xminje ninj enl vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
-xw ns nsb run vssa trabrok_startup_wires
+xw ns nsb rn nd run vssa trabrok_startup_wires
 .ends trabrok_startup
