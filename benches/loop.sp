@@ -43,7 +43,7 @@ iinj vssa vfb dc 0 ac 0
 .control
 set num_threads=1
 * the operating point comes from a transient from zero, through the start-up
-optran 0 0 0 50n 60u 0
+optran 0 0 0 20n 100u 0
 
 op
 let vsup = v(vdda)

@@ -78,8 +78,17 @@ Fix: benches that simulate the stdcell netlist cap the step at 0.2 ns; caps of
 
 The loop bench's double injection at VREF gives plausible margins at some loads
 and corners, but at others its return ratio starts at 180 deg, which would be a
-latch; the kick benches at the same points recover cleanly. Supply rejection
-from .ac at 10 Hz came out 60 dB worse than a transient supply step, although
-each block's AC response (core, stage 2, start-up) matched its DC derivative
-within 1%. The cause is not found; supply rejection is measured by transient,
-and the phase-margin rows stay open where the AC figure is missing.
+latch, while the kick benches at the same points recover cleanly. Supply
+rejection from .ac at 10 Hz came out 60 dB worse than a transient supply step.
+Cause, found by reducing the case: the whole circuit's operating point only
+converges through ngspice's transient operating point (`optran`), and after it
+the AC stamps of npn13G2 are wrong. One npn13G2 biased at 3.7 uA gives an AC
+output conductance of 27 nS after `op` (43 nS from the DC slope) but 424 nS
+after `optran`, with self-heating on or off; the core alone, driven at its
+input with out1 held, gives 20.8 uS after `op`, matching its DC slope, and
+-1.6 uS after `optran`. The PSP and rppd devices give the same AC response
+either way. A plain `op` of the whole circuit fails in gmin and source
+stepping, with nodesets, a shunt of 1e14 ohm and a dead-band guide current on
+VREF. Supply rejection is therefore measured by transient; the phase-margin
+rows stay open until the bench has an operating point that is not a transient
+one.
