@@ -37,21 +37,26 @@ run yet; their rows are open in signoff/pending.
 
 | figure | limit | value | corner | view | run |
 |---|---|---|---|---|---|
-| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | TOP_NS | tt | schematic | top |
+| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 100.6 ns | tt | schematic | top |
 | fast kick recovery, 0 / 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 93.5 / 100.6 ns | tt | schematic | kick_fast |
 | low-power kick recovery, 0 / 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 340 / 354 ns | tt | schematic | kick_lp |
-| phase margin, fast, 5 pF (loop.pm_fast_deg) | >= 45 deg | 69.9 deg; no figure at 0 pF | tt | schematic | loop |
-| phase margin, low power, 0 / 5 pF (loop.pm_lp_deg) | >= 45 deg | 95.3 deg at 5 pF | tt | schematic | loop |
+| phase margin, fast (loop.pm_fast_deg) | >= 45 deg | open: no trustworthy figure (see below) | tt | schematic | loop |
+| phase margin, low power (loop.pm_lp_deg) | >= 45 deg | open: no trustworthy figure (see below) | tt | schematic | loop |
 | supply current, fast (idd.fast_ua) | <= 700 uA | 339.8 uA | tt | schematic | idd |
 | supply current, low power (idd.lp_ua) | <= 150 uA | 100.6 uA | tt | schematic | idd |
-| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 7.0 us | tt | schematic | startup |
+| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 2.4 us (ss_cold 5.5 us, ff_hot 1.9 us) | tt | schematic | startup |
 | accuracy after trim (trim.err_mv) | <= 2.5 mV | TRIM_MV | tt | schematic | trim |
 | box drift (drift.ppm_per_c) | <= 50 ppm/C | DRIFT_PPM | tt | schematic | drift |
 | supply rejection at 100 kHz, fast (psrr.fast_100k_db), stretch | >= 40 dB | 33.7 dB | tt | schematic | psrr |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | tt | RTL and gates | logic |
 
-The mode bench gives the SPEED glitch (199 mV into fast mode, 155 mV back to low
-power, each settled within 2.6 us) and a mode offset of 0.53 mV. The power
+The mode bench gives the SPEED glitch (about 200 mV into fast mode and 135 mV
+back to low power, settled within 1.7 and 2.5 us) and a mode offset of 0.53 mV.
+The phase-margin rows have no figure: the whole circuit's operating point only
+converges through ngspice's transient operating point, after which npn13G2's
+AC response is wrong, so the AC return ratio cannot be trusted (doc/failures.md
+has the measurements). The kick benches recover within their limits at every load
+and corner run so far. The power
 sequencing bench (seq) brings VREF up to 1.1826 V in low power at code 16 with
 VDDL at 0 V, in 1.7 us after the supply ramp.
 
