@@ -40,8 +40,8 @@ xkick vref kick kickb vdda vssa kicker
 .include ../ip/trabrok.sp
 .include ../ip/trabrok_analog.sp
 .include kicker.sp
-* steps held under 0.2 ns: the stdcell flops stall the solver at input edges otherwise
-.options reltol=1e-4 method=gear
+* steps held under 0.2 ns and 1 ff on every node: the stdcell flops stall the solver at input edges otherwise
+.options reltol=1e-4 method=gear cshunt=1e-15
 .tran 1n {tkick+0.8u} 0 0.2n
 
 .control

@@ -72,7 +72,9 @@ The control logic on the kit's stdcell transistors stopped with "timestep too
 small" at clock and data edges (ngspice names node clk), with gear and
 reltol 1e-4. It was reproduced with 20 bare sg13g2_dfrbpq_1 flops.
 Fix: benches that simulate the stdcell netlist cap the step at 0.2 ns; caps of
-0.5 ns and 1 ns still failed, so the fix is empirical.
+0.5 ns and 1 ns still failed. At ff_hot the whole-circuit run stalled even so,
+at 3.95 us; a shunt of 1 fF on every node (ngspice's cshunt) added to the cap
+let the logic bench run at ff_hot. The fix is empirical.
 
 ## AC return ratio disagrees with the transient (open)
 
