@@ -31,6 +31,15 @@ def _at(t, v, x):
     return float(np.interp(x, t, v))
 
 
+def _window(t, v, a, b):
+    """Time-weighted mean of v over [a, b], and its spread there."""
+    inside = (t > a) & (t < b)
+    tw = np.concatenate(([a], t[inside], [b]))
+    vw = np.concatenate(([_at(t, v, a)], v[inside], [_at(t, v, b)]))
+    mean = float(np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2 / (b - a))
+    return mean, float(vw.max() - vw.min())
+
+
 def edge_time(t, c, threshold, direction, after=None):
     """Time of the first crossing of threshold by control c after `after`
     (default: the start), interpolated linearly.
@@ -107,13 +116,7 @@ def recovery_time(t, v, t_edge, band, reference=None, *, hold,
             raise SettleError(
                 f"final window {w:.6g} s does not fit in the "
                 f"{t[-1] - t_edge:.6g} s after the edge")
-        a, b = t[-1] - w, t[-1]
-        inside = (t > a) & (t < b)
-        tw = np.concatenate(([a], t[inside], [b]))
-        vw = np.concatenate(([_at(t, v, a)], v[inside], [_at(t, v, b)]))
-        reference = float(np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2
-                          / (b - a))
-        spread = float(vw.max() - vw.min())
+        reference, spread = _window(t, v, t[-1] - w, t[-1])
         if spread > band:
             raise SettleError(
                 f"v moves {spread:.6g} within the last {w:.6g} s, more "
@@ -124,13 +127,7 @@ def recovery_time(t, v, t_edge, band, reference=None, *, hold,
             raise SettleError(
                 f"reference window {w:.6g} s does not fit in the "
                 f"{t_edge - t[0]:.6g} s before the edge")
-        a, b = t_edge - w, t_edge - w / 10
-        inside = (t > a) & (t < b)
-        tw = np.concatenate(([a], t[inside], [b]))
-        vw = np.concatenate(([_at(t, v, a)], v[inside], [_at(t, v, b)]))
-        reference = float(np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2
-                          / (b - a))
-        spread = float(vw.max() - vw.min())
+        reference, spread = _window(t, v, t_edge - w, t_edge - w / 10)
         if spread > band:
             raise SettleError(
                 f"v moves {spread:.6g} within the {w:.6g} s before the edge, "
