@@ -30,24 +30,25 @@ SystemVerilog synthesised to the kit's stdcells.
 
 ## Results
 
-Figures from `signoff sim signoff/trabrok.toml BENCH --corner tt` on the
-schematic (estimated wire loads), 3.3 V, 27 C; a row with two loads gives the
-worse. The other corners, the mismatch samples and the extracted core are not
-run yet; their rows are open in signoff/pending.
+Figures from `signoff run signoff/trabrok.toml` on the schematic with
+estimated wire loads, at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and ff_hot
+(3.6 V, 110 C); the value is the worst over corners and loads, and the corner
+column says where it fell. No mismatch sample and no extracted core has been
+run yet; those rows are open in signoff/pending.
 
 | figure | limit | value | corner | view | run |
 |---|---|---|---|---|---|
-| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 100.6 ns | tt | schematic | top |
-| fast kick recovery, 0 / 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 93.5 / 100.6 ns | tt | schematic | kick_fast |
-| low-power kick recovery, 0 / 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 340 / 354 ns | tt | schematic | kick_lp |
+| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 100.8 ns | tt | schematic | top |
+| fast kick recovery, 0 to 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 127.5 ns | ff_hot, 5 pF | schematic | kick_fast |
+| low-power kick recovery, 0 to 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 414 ns | ss_cold, 5 pF | schematic | kick_lp |
 | phase margin, fast (loop.pm_fast_deg) | >= 45 deg | open: no trustworthy figure (see below) | tt | schematic | loop |
 | phase margin, low power (loop.pm_lp_deg) | >= 45 deg | open: no trustworthy figure (see below) | tt | schematic | loop |
 | supply current, fast (idd.fast_ua) | <= 700 uA | 339.8 uA | tt | schematic | idd |
 | supply current, low power (idd.lp_ua) | <= 150 uA | 100.6 uA | tt | schematic | idd |
-| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 2.4 us (ss_cold 5.5 us, ff_hot 1.9 us) | tt | schematic | startup |
-| accuracy after trim (trim.err_mv) | <= 2.5 mV | TRIM_MV | tt | schematic | trim |
-| box drift (drift.ppm_per_c) | <= 50 ppm/C | DRIFT_PPM | tt | schematic | drift |
-| supply rejection at 100 kHz, fast (psrr.fast_100k_db), stretch | >= 40 dB | 33.7 dB | tt | schematic | psrr |
+| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 5.5 us | ss_cold | schematic | startup |
+| accuracy after trim (trim.err_mv) | <= 2.5 mV | open: trim bench unfinished | | | trim |
+| box drift (drift.ppm_per_c) | <= 50 ppm/C | open: drift bench unfinished | | | drift |
+| supply rejection at 100 kHz, fast (psrr.fast_100k_db), stretch | >= 40 dB | 32.3 dB | ss_cold | schematic | psrr |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | tt | RTL and gates | logic |
 
 The mode bench gives the SPEED glitch (about 200 mV into fast mode and 135 mV
@@ -57,8 +58,10 @@ converges through ngspice's transient operating point, after which npn13G2's
 AC response is wrong, so the AC return ratio cannot be trusted (doc/failures.md
 has the measurements). The kick benches recover within their limits at every load
 and corner run so far. The power
-sequencing bench (seq) brings VREF up to 1.1826 V in low power at code 16 with
-VDDL at 0 V, in 1.7 us after the supply ramp.
+sequencing bench (seq) brings VREF up in low power at code 16 with VDDL at
+0 V, within 5.0 us of the supply ramp (ss_cold). The trim and drift benches
+(benches/trim.sp, benches/drift.sp) are unfinished: one trim search at tt did
+not end within 15 minutes, so neither is a bench of the configuration yet.
 
 ## Running
 
