@@ -38,7 +38,7 @@ run yet; those rows are open in signoff/pending.
 
 | figure | limit | value | corner | view | run |
 |---|---|---|---|---|---|
-| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 100.8 ns | tt | schematic | top |
+| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 127.2 ns (tt 100.8 ns) | ff_hot | schematic | top |
 | fast kick recovery, 0 to 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 127.5 ns | ff_hot, 5 pF | schematic | kick_fast |
 | low-power kick recovery, 0 to 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 414 ns | ss_cold, 5 pF | schematic | kick_lp |
 | phase margin, fast (loop.pm_fast_deg) | >= 45 deg | open: no trustworthy figure (see below) | tt | schematic | loop |
