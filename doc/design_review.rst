@@ -39,7 +39,7 @@ the plan and was then run on the schematic at tt, one block or bench at a time.
      - Cc_lp is switched on its out1 side; its other plate stays on VREF, and
        while it is out its free plate is held at a replica of out1's
        low-power voltage.
-     - kick_fast (101 ns at 5 pF, tt), mode
+     - kick_fast (schematic: 101 ns at 5 pF at tt, 127.5 ns at ff_hot), mode
    * - Releasing reset with EN = 1 switches the reference off for two clocks,
        because the EN synchroniser resets to 0.
      - high

@@ -94,3 +94,16 @@ stepping, with nodesets, a shunt of 1e14 ohm and a dead-band guide current on
 VREF. Supply rejection is therefore measured by transient; the phase-margin
 rows stay open until the bench has an operating point that is not a transient
 one.
+
+## Enable edge in fast mode at ss_cold
+
+With the supply up and EN rising later, the start-up took 26 to 32 us at
+ss_cold: while disabled, a PMOS held the release node at VDDA, so the start-up
+came out of power-down already released and the hysteresis device kept it so.
+Once the node was held low instead, the core started but collapsed again and
+again: the fast sink fingers opened with the release and 300 uA pulled VREF
+down before the second stage took over, and VREF hung near 0.3 V.
+Fix: the release node is held low while disabled (the injector has its own
+enable switch, so VREF still goes to VSSA), and the fast fingers and the small
+Cc wait for `run`, a copy of the release delayed by a few microseconds on a
+0.3 pF node. The startup row at ss_cold went from 31.8 us to 5.5 us.
