@@ -80,7 +80,9 @@ The tests (pytest, the logic benches, then `signoff run signoff/trabrok.toml`):
     make test
 
 One bench at one corner while designing: `make bench-kick_fast CORNER=ss_cold`.
-`.ci/run` installs what CI needs and runs `make test`.
+`.ci/run` installs what CI needs and runs `make test`. On 8 cores a whole run
+took 28 minutes; the whole-circuit bench takes about 20 minutes a corner,
+because the stdcell netlist needs steps under 0.2 ns.
 
 ## Layout of the project
 
