@@ -42,7 +42,8 @@ iinj vssa vfb dc 0 ac 0
 
 .control
 set num_threads=1
-* the operating point comes from a transient from zero, through the start-up
+* the operating point comes from a transient from zero, through the start-up;
+* npn13G2 gives wrong ac stamps after it, so these margins are not trusted yet
 optran 0 0 0 20n 100u 0
 
 op

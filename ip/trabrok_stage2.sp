@@ -5,7 +5,7 @@
 xmcs vref out1 vdda vdda sg13_hv_pmos w=200u l=0.5u ng=20 as=34e-12 ad=34e-12 ps=240u pd=240u
 
 * sink: 10 fingers of the 5 ua diode in low power, 50 more in fast
-* 50 ua in low power halves out1's move between modes against 25 ua
+* 50 ua in low power: out1 moves 141 mv between modes, 170 mv with 25 ua
 xmslp vref nbias vssa vssa sg13_hv_nmos w=20u l=2u ng=10 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
 xmsf nf nbias vssa vssa sg13_hv_nmos w=100u l=2u ng=50 as=17e-12 ad=17e-12 ps=140u pd=140u
 * fast fingers wait for the start-up's delayed release
