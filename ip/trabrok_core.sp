@@ -2,7 +2,9 @@
 .subckt trabrok_core vfb vb out1 c1 nbias pbias en enb tb0 tb1 tb2 tb3 tb4 vdda vssa
 
 * npn array: q1 16 units, q2 128 units, ptat leg 8 units, ring dummies
-xarr c1 c2 c3 vb e1 e2 e3 vssa trabrok_core_array
+xarr c1 c2 c3 vb e1 e2 e3 dum vssa trabrok_core_array
+* dummies run as diodes on a trickle: a cut-off npn13G2 leaves op no first solve
+xmtd dum enb vdda vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
 
 * r1: 9.5 units of 584 ohm sets 10 uA per side at 25 c
 xr1a e2 r1m1 vssa rppd w=1u l=2u
