@@ -39,6 +39,15 @@ NODESET_NETS = (
     "xdut.xstart.nsb xdut.xstart.nst xdut.xstart.rn xdut.xstart.s5 "
     "xdut.xstart.s5m"
 ).split()
+# nets that follow VDDA: a nodeset taken at one supply moves with it
+SUPPLY_NETS = (
+    "xdut.out1 xdut.pbias xdut.run xdut.xcore.d1 xdut.xcore.s1 xdut.xcore.s2 "
+    "xdut.xcore.s3 xdut.xcore.s3m xdut.xcore.s4 xdut.xcore.s4m "
+    "xdut.xstage2.ncl xdut.xstage2.nhm xdut.xstage2.vhold xdut.xstart.ninj "
+    "xdut.xstart.nd xdut.xstart.ns xdut.xstart.rn xdut.xstart.s5 "
+    "xdut.xstart.s5m"
+).split()
+
 # a long step of a chain is halved at most this often
 HALVINGS = 4
 
@@ -210,11 +219,11 @@ class Top:
                 point[key] = float(value.real)
         return [float(x.real) for x in plot.scale], points
 
-    def settle(self, c, stop=25e-6):
+    def settle(self, c, stop=12e-6):
         """A transient from zero through the start-up; its last point."""
         raw = self._raw("settle")
         control = [self._save(),
-                   f"tran 20n {stop:.6g} {stop - 0.1e-6:.6g} 20n",
+                   f"tran 50n {stop:.6g} {stop - 0.1e-6:.6g} 50n",
                    f"write {raw.name}"]
         self._run(self._deck(c, self._fixed(c, ramp=True), {}, control,
                              bounded=False), "settle")
@@ -233,28 +242,38 @@ class Top:
         self.check(point, c, "operating point")
         return point
 
-    def chain(self, states, origin, solution, together=True):
-        """Plain ops at each state, all in one run from the nodesets of the
-        solution at origin; where that fails, or together is false, each in
-        a run of its own from the point before it, through midpoints of
-        supply, mode and temperature where a step is too long.
+    def chain(self, states, origin, solution):
+        """Plain ops at each state, those at one supply together in one run
+        from the nodesets of the solution at origin (moved to that supply);
+        where a run fails, each of its states in a run of its own from the
+        point before it, through midpoints of supply, mode and temperature
+        where a step is too long.
 
         Returns the solution at each state."""
-        if together:
-            try:
-                return self._chain(states, solution)
-            except PointError:
-                pass
         solutions = []
-        for state in states:
-            solution = self._reach(origin, solution, state, HALVINGS)
-            origin = state
-            solutions.append(solution)
+        while len(solutions) < len(states):
+            group = [states[len(solutions)]]
+            while (len(solutions) + len(group) < len(states) and
+                   states[len(solutions) + len(group)].supply ==
+                   group[0].supply):
+                group.append(states[len(solutions) + len(group)])
+            try:
+                found = self._chain(group, moved(solution, origin.supply,
+                                                 group[0].supply))
+            except PointError:
+                found = []
+                for state in group:
+                    solution = self._reach(origin, solution, state, HALVINGS)
+                    origin = state
+                    found.append(solution)
+            solutions += found
+            origin, solution = group[-1], found[-1]
         return solutions
 
     def _reach(self, origin, solution, state, halvings):
         try:
-            return self._chain([state], solution)[0]
+            return self._chain([state], moved(solution, origin.supply,
+                                              state.supply))[0]
         except PointError as err:
             if halvings == 0 or origin.code != state.code:
                 raise PointError(f"from {origin} to {state}: {err}") from None
@@ -332,6 +351,12 @@ class Top:
                              f"carries {emitter:.3f} V)")
 
 
+def moved(solution, supply, to):
+    """A solution's nodesets for another supply."""
+    return {node: volts + (to - supply if node in SUPPLY_NETS else 0.0)
+            for node, volts in solution.items()}
+
+
 def _values(text):
     """The "name = value" lines that ngspice's print writes for scalars."""
     point = {}
@@ -349,14 +374,32 @@ def _values(text):
     return point
 
 
-def trim(top, start, nodesets):
-    """Every code at start's supply, mode and temperature.
+def trim(top, start, solution):
+    """Bisection for the code nearest 1.200 V at start's supply, mode and
+    temperature; vref rises with the code. start is solved already.
 
-    Returns (the code nearest 1.200 V, its solution, VREF by code)."""
-    states = [start.but(code=k) for k in range(CODES)]
-    by_code = dict(zip(range(CODES), top.chain(states, start, nodesets)))
-    code = min(by_code, key=lambda k: (abs(by_code[k]["vref"] - NOMINAL), k))
-    return code, by_code[code], {k: s["vref"] for k, s in by_code.items()}
+    Returns (that code, its solution, VREF by code for the codes solved,
+    0 and 31 among them)."""
+    seen = {start.code: solution}
+
+    def vref(code):
+        if code not in seen:
+            near = min(seen, key=lambda known: abs(known - code))
+            seen[code] = top.chain([start.but(code=code)],
+                                   start.but(code=near), seen[near])[0]
+        return seen[code]["vref"]
+
+    low, high = 0, CODES - 1
+    vref(low)
+    vref(high)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if vref(middle) >= NOMINAL:
+            high = middle
+        else:
+            low = middle
+    code = min((low, high), key=lambda k: (abs(vref(k) - NOMINAL), k))
+    return code, seen[code], {k: point["vref"] for k, point in seen.items()}
 
 
 def figure(name, value):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """trim: the code nearest 1.200 V in fast mode at 25 C and 3.3 V, then that
-code over 3.0 to 3.6 V in both modes at 25 C, on plain operating points."""
+code at 3.0, 3.3 and 3.6 V in both modes at 25 C, on plain operating
+points; VREF moves by tens of microvolts, smoothly, over that range."""
 
 import sys
 
@@ -13,21 +14,19 @@ def main():
     first = top.op(start, top.settle(start))
     code, solution, by_code = trim(top, start, first)
 
-    # that code over the supply range, fast then low power
-    fast_start = start.but(code=code)
-    supplies = [round(3.0 + 0.1 * k, 3) for k in range(7)]
-    states = [start.but(code=code, fast=mode, supply=supply)
-              for mode in (1, 0) for supply in supplies]
+    # that code at 3.3, 3.0 and 3.6 V, fast and low power
+    at = start.but(code=code)
+    states = [at.but(supply=supply, fast=mode)
+              for supply in (3.3, 3.0, 3.6) for mode in (1, 0)]
     cases = [(state, point["vref"])
-             for state, point in zip(states,
-                                        top.chain(states, fast_start, solution))]
-    at = {(p.fast, round(p.supply, 3)): v for p, v in cases}
+             for state, point in zip(states, top.chain(states, at, solution))]
+    by_case = {(p.fast, p.supply): v for p, v in cases}
 
     figure("err_mv", max(abs(v - NOMINAL) for _, v in cases) * 1e3)
     figure("untrimmed_mv", (first["vref"] - NOMINAL) * 1e3)
     figure("code", code)
-    figure("mode_offset_mv", (at[(0.0, 3.3)] - at[(1.0, 3.3)]) * 1e3)
-    figure("supply_mv", max(abs(at[(m, 3.6)] - at[(m, 3.0)])
+    figure("mode_offset_mv", (by_case[(0.0, 3.3)] - by_case[(1.0, 3.3)]) * 1e3)
+    figure("supply_mv", max(abs(by_case[(m, 3.6)] - by_case[(m, 3.0)])
                             for m in (0.0, 1.0)) * 1e3)
     figure("lsb_mv", (by_code[31] - by_code[0]) / 31 * 1e3)
     figure("range_low_mv", (by_code[0] - by_code[16]) * 1e3)

@@ -19,7 +19,8 @@ xr1i r1m8 r1m9 vssa rppd w=1u l=2u
 xr1j r1m9 e1 vssa rppd w=1u l=2u
 xr1k r1m9 e1 vssa rppd w=1u l=2u
 
-* r2: 31 units fixed, then the trim segments at the vssa end
+* r2: 31.5 units fixed, then the trim segments at the vssa end; the half unit
+* puts code 16 on the flattest base voltage over 0 to 110 c at tt
 xr2_1 e1 r2m1 vssa rppd w=1u l=2u
 xr2_2 r2m1 r2m2 vssa rppd w=1u l=2u
 xr2_3 r2m2 r2m3 vssa rppd w=1u l=2u
@@ -50,7 +51,9 @@ xr2_27 r2m26 r2m27 vssa rppd w=1u l=2u
 xr2_28 r2m27 r2m28 vssa rppd w=1u l=2u
 xr2_29 r2m28 r2m29 vssa rppd w=1u l=2u
 xr2_30 r2m29 r2m30 vssa rppd w=1u l=2u
-xr2_31 r2m30 t4 vssa rppd w=1u l=2u
+xr2_31 r2m30 r2m31 vssa rppd w=1u l=2u
+xr2_32a r2m31 t4 vssa rppd w=1u l=2u
+xr2_32b r2m31 t4 vssa rppd w=1u l=2u
 
 * trim: bit k adds 2^k lsb (lsb = unit/8) while tbk is low
 xr2_t4a t4 t4m vssa rppd w=1u l=2u
@@ -104,7 +107,8 @@ xrd4a vdda s4m vssa rppd w=1u l=110u
 xrd4b s4m s4 vssa rppd w=1u l=110u
 xmnb nbias nbias vssa vssa sg13_hv_nmos w=2u l=2u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
-* divider: 25 and 3.5 units of 2.1 kohm, about 20 ua
+* divider: 25 and 3.8 units of 2.1 kohm, about 20 ua; 1 + ra/rb = 1.152 lifts
+* the flattest base voltage, 1.042 v at tt, to 1.200 v
 xrb1 vb rbm1 vssa rppd w=1u l=8u
 xrb2 rbm1 rbm2 vssa rppd w=1u l=8u
 xrb3 rbm2 rbm3 vssa rppd w=1u l=8u
@@ -134,7 +138,10 @@ xra1 vfb ram1 vssa rppd w=1u l=8u
 xra2 ram1 ram2 vssa rppd w=1u l=8u
 xra3 ram2 ram3 vssa rppd w=1u l=8u
 xra4 ram3 vb vssa rppd w=1u l=8u
-xra5 ram3 vb vssa rppd w=1u l=8u
+xra5 ram3 ram4 vssa rppd w=1u l=8u
+xra6 ram4 ram5 vssa rppd w=1u l=8u
+xra7 ram5 ram6 vssa rppd w=1u l=8u
+xra8 ram6 vb vssa rppd w=1u l=8u
 
 * power-down
 xpd1 vfb enb vssa vssa sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
