@@ -46,8 +46,8 @@ the start-up sees plenty of current and stays released.
 Fix: a saturation detector in trabrok_startup (a PMOS from VB with its gate on
 Q1's collector) pulls the release node low whenever VB rises more than a
 threshold above the collector, so that state restarts the core and is no longer
-an equilibrium. DC and AC benches take their operating point from a transient
-from zero (`optran`) and check that VREF lies within 40 mV of 1.200 V.
+an equilibrium. The DC and AC benches then took their operating point from a
+transient from zero (`optran`); they now take a plain `op` (entries below).
 
 ## Mode offset of 3.2 mV
 
@@ -76,7 +76,7 @@ Fix: benches that simulate the stdcell netlist cap the step at 0.2 ns; caps of
 at 3.95 us; a shunt of 1 fF on every node (ngspice's cshunt) added to the cap
 let the logic bench run at ff_hot. The fix is empirical.
 
-## AC return ratio disagrees with the transient (open)
+## AC return ratio disagrees with the transient
 
 The loop bench's double injection at VREF gives plausible margins at some loads
 and corners, but at others its return ratio starts at 180 deg, which would be a
@@ -91,9 +91,10 @@ input with out1 held, gives 20.8 uS after `op`, matching its DC slope, and
 -1.6 uS after `optran`. The PSP and rppd devices give the same AC response
 either way. A plain `op` of the whole circuit fails in gmin and source
 stepping, with nodesets, a shunt of 1e14 ohm and a dead-band guide current on
-VREF. Supply rejection is therefore measured by transient; the phase-margin
-rows stay open until the bench has an operating point that is not a transient
-one.
+VREF. Supply rejection is therefore measured by transient.
+Fix: the dummies are biased (next entry) and the loop bench takes a plain
+`op` with nodesets; it now gives 59.3 deg at 4.9 MHz (fast) and 84.8 deg at
+0.79 MHz (low power) at tt with 5 pF, as the design review measured.
 
 ## Enable edge in fast mode at ss_cold
 
@@ -107,3 +108,63 @@ Fix: the release node is held low while disabled (the injector has its own
 enable switch, so VREF still goes to VSSA), and the fast fingers and the small
 Cc wait for `run`, a copy of the release delayed by a few microseconds on a
 0.3 pF node. The startup row at ss_cold went from 31.8 us to 5.5 us.
+
+## No plain operating point with the dummies at zero bias
+
+Every `op` of the analog top failed, whatever the nodesets, gmin, shunt or
+solver: the 54 dummy npn13G2 had every terminal on VSSA, and a cut-off
+npn13G2 leaves the first Newton solve near-singular, after which gmin and
+source stepping lose the bandgap's working state.
+Fix: each dummy is diode-connected to node `dum`, fed by a W 0.3 um, L 100 um
+PMOS from VDDA (about 0.5 uA in all, off while disabled). With nodesets from a
+settled transient a plain `op` of the top converges in under a second at tt.
+
+## Hot operating points stalled
+
+At ff_hot the `op` still failed from nodesets taken from a settled transient
+at the same conditions. Two causes, found by removing one at a time: the
+npn13G2 self-heating network printed "The temperature limiting function
+received NaN" in the first Newton steps, and a nodeset on `dum` kept ngspice in
+its nodeset phase, since the diode bank on a current source never settles
+while the node is clamped. Without a nodeset on `dum`, a dc sweep of
+temperature still failed near 102 C at tt with `dum` swinging to -0.6 V
+between iterations.
+Fix: the array's units run with self-heating off (`selft=0`; a unit dissipates
+under 1 uW, about 10 mK); `dum` gets no nodeset; temperature is reached by a dc
+sweep from a solved point at 25 C, which converges at every corner.
+
+## Operating points from another mode or supply failed
+
+A low-power `op` from fast-mode nodesets failed, and so did a 3.0 V `op` from
+3.3 V nodesets. Stage 2's switch nets flip between the rails with the mode,
+and the mirror sources, out1 and the start-up nets follow VDDA, so nodesets
+from the other state clamp them at the wrong side.
+Fix: switch nets get no nodeset, and nodesets of nets that follow VDDA move
+with the supply. A dc sweep of a steering source through behavioural pin
+sources was tried first; its first point failed where a plain `op` of the same
+deck converged, so such walks were replaced by chains of plain ops.
+
+## Code 16 was 18 mV low and did not null the slope
+
+Code 16 gave 1.1822 V at tt, and 11 of 30 mismatch samples ran out of trim
+codes. The drift bench over codes at tt showed the flattest base voltage over
+0 to 110 C (box 0.46 mV) at code 20, VB = 1.0423 V, while code 16 gave
+1.0368 V.
+Fix: R2's fixed part grew by half a unit (four codes) and the divider ratio
+became 1 + 3.8/25 = 1.152. Code 16 now gives 1.2013 V at tt, trimmed drift in
+fast mode fell from 35 to 5.3 ppm/C, and all 30 samples trim to within
+1.94 mV at every corner.
+
+## Trim range short of the corner shift plus 4 sigma (open)
+
+Every one of the 30 samples trims at each corner, but the rule that the code
+range covers the corner shift plus 4 sigma of the untrimmed spread fails: the
+range is -25.3 to +22.8 mV at its narrowest, the sigma 7.8 mV and the shifts
++6 mV (ss_cold) and -5 mV (ff_hot). Untrimmed VREF at code 16 over the same
+30 seeds at tt, with one block of the kit's mismatch at a time: all blocks
+7.77 mV sigma, the npn models alone 6.40 mV, so the mirror, the resistors and
+the rest give about 4.4 mV. The pair doubled to Q1 = 32, Q2 = 256 units (a
+scratch netlist, not the product) gave 6.11 mV with all blocks, and moved the
+mean by -15.7 mV, which a new divider ratio would take up. Doubling alone
+leaves 4 sigma plus the shift at about 30 mV, so the mirror's and the
+resistors' share must come down too before the rule holds.
