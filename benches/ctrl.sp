@@ -1,34 +1,42 @@
 trabrok_ctrl on kit stdcells: reset release, enable, make-before-break mode steps and trim
 .include ../build/ctrl/trabrok_ctrl.sp
 
-* supplies
+* supplies; the pin drivers have their own, so that i(vdl) is the logic's alone
 vdl vddl 0 {vddl}
+vdr vdrv 0 {vddl}
 vda vdda 0 {vdd}
 vs vss 0 0
 vmid mid 0 {vddl/2}
 
-* 10 mhz clock and pins: 1 ns edges through 300 ohm and 20 ff of routing
+* 10 mhz clock and pins: kit buffers fed with 1 ns edges through 1 kohm and
+* 100 ff (a ramp straight on a kit gate stalls the solver), 20 ff of routing
 vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
-rclk clk_s clk 300
+rclk clk_s clk_f 1k
+cclk_f clk_f 0 100f
+xbclk clk clk_f vdrv vss sg13g2_buf_4
 cclk clk 0 20f
 vrst rst_s 0 pwl(0 0 230n 0 231n {vddl})
-rrst rst_s rst_n 300
+rrst rst_s rst_f 1k
+crst_f rst_f 0 100f
+xbrst rst_n rst_f vdrv vss sg13g2_buf_4
 crst rst_n 0 20f
 ven en_s 0 {vddl}
-ren en_s en 300
+xben en en_s vdrv vss sg13g2_buf_1
 cen en 0 20f
 vspd spd_s 0 pwl(0 0 425n 0 426n {vddl} 2525n {vddl} 2526n 0)
-rspd spd_s speed 300
+rspd spd_s spd_f 1k
+cspd_f spd_f 0 100f
+xbspd speed spd_f vdrv vss sg13g2_buf_1
 cspd speed 0 20f
 
 * trim pins at code 15, so every trim bit moves at reset release
 vt0 tlo 0 0
 vt1 thi 0 {vddl}
-rti4 tlo trim_in_4 300
-rti3 thi trim_in_3 300
-rti2 thi trim_in_2 300
-rti1 thi trim_in_1 300
-rti0 thi trim_in_0 300
+xbti4 trim_in_4 tlo vdrv vss sg13g2_buf_1
+xbti3 trim_in_3 thi vdrv vss sg13g2_buf_1
+xbti2 trim_in_2 thi vdrv vss sg13g2_buf_1
+xbti1 trim_in_1 thi vdrv vss sg13g2_buf_1
+xbti0 trim_in_0 thi vdrv vss sg13g2_buf_1
 cti4 trim_in_4 0 20f
 cti3 trim_in_3 0 20f
 cti2 trim_in_2 0 20f
@@ -49,10 +57,8 @@ xl_t1 trim_1 y1 yb1 0 0 vddl vdda 0 trabrok_lvl
 xl_t0 trim_0 y0 yb0 0 0 vddl vdda 0 trabrok_lvl
 cready ready 0 20f
 
-* the kit's psp stalls at input edges ("timestep too small") with the default
-* rule, and with gear too once a step may exceed 0.2 ns
 .options method=gear reltol=1e-4
-.tran 0.2n 4.6u 0 0.2n
+.tran 2n 4.6u
 
 .control
 set num_threads=1

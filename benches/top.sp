@@ -1,30 +1,39 @@
 top
 * whole circuit: supplies up, reset released, speed to fast through the logic and level shifters, then a kick
 
-.param tkick=7.2u
+* fast mode holds vref within 0.1 mv of its final value from 5.3 us at every corner
+.param tkick=5.6u
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u 0 2u {vddl})
 vss vssa 0 0
 
-* logic pins from 200 ohm drivers with 1 ns edges
+* logic pins from kit buffers on vddl, sources with 1 ns edges; en and trim4 rise with vddl
+* each source reaches its buffer through 1 kohm and 100 ff: a ramp straight on a kit gate stalls the solver
 vclk sclk 0 pulse(0 {vddl} 2.05u 1n 1n 49n 100n)
-rclk sclk clk 200
+rclk sclk fclk 1k
+cclk fclk vssa 100f
+xbclk clk fclk vddl vssa sg13g2_buf_4
 vrst srst 0 pwl(0 0 2.5u 0 2.501u {vddl})
-rrst srst rst_n 200
+rrst srst frst 1k
+crst frst vssa 100f
+xbrst rst_n frst vddl vssa sg13g2_buf_4
 ven sen 0 pwl(0 0 1u 0 2u {vddl})
-ren sen en 200
+ren sen fen 1k
+cen fen vssa 100f
+xben en fen vddl vssa sg13g2_buf_1
 vspd sspd 0 pwl(0 0 3u 0 3.001u {vddl})
-rspd sspd speed 200
+rspd sspd fspd 1k
+cspd fspd vssa 100f
+xbspd speed fspd vddl vssa sg13g2_buf_1
 vtr4 str4 0 pwl(0 0 1u 0 2u {vddl})
-rtr4 str4 trim4 200
+rtr4 str4 ftr4 1k
+ctr4 ftr4 vssa 100f
+xbtr4 trim4 ftr4 vddl vssa sg13g2_buf_1
 vtr0 str0 0 0
-rtr3 str0 trim3 200
-rtr2 str0 trim2 200
-rtr1 str0 trim1 200
-rtr0 str0 trim0 200
-cpin_clk clk 0 20f
-cpin_rst rst_n 0 20f
-cpin_spd speed 0 20f
+xbtr3 trim3 str0 vddl vssa sg13g2_buf_1
+xbtr2 trim2 str0 vddl vssa sg13g2_buf_1
+xbtr1 trim1 str0 vddl vssa sg13g2_buf_1
+xbtr0 trim0 str0 vddl vssa sg13g2_buf_1
 
 xdut vdda vssa vddl vref en speed trim4 trim3 trim2 trim1 trim0 clk rst_n ready trabrok
 cl vref vssa 5p
@@ -40,19 +49,19 @@ xkick vref kick kickb vdda vssa kicker
 .include ../ip/trabrok.sp
 .include ../ip/trabrok_analog.sp
 .include kicker.sp
-* steps held under 0.2 ns and 1 ff on every node: the stdcell flops stall the solver at input edges otherwise
-.options reltol=1e-4 method=gear cshunt=1e-15
-.tran 1n {tkick+0.8u} 0 0.2n
+* steps up to 4 ns: at 10 ns the 1 mv ringing of the recovery is lost
+.options reltol=1e-4 method=gear
+.tran 4n {tkick+0.5u}
 
 .control
 set num_threads=1
 save v(vref) v(kick) v(xdut.bf) v(xdut.ccs) v(xdut.on) i(vdda)
 run
-meas tran vref_before find v(vref) at=7.19u
-meas tran vref_min min v(vref) from=7.2u to=8u
+meas tran vref_before find v(vref) at=5.59u
+meas tran vref_min min v(vref) from=5.6u to=6.1u
 meas tran t_bias_fast when v(xdut.bf)=1.65 rise=1
 meas tran t_cc_small when v(xdut.ccs)=1.65 rise=1
-meas tran core_on_min min v(xdut.on) from=1.5u to=8u
+meas tran core_on_min min v(xdut.on) from=1.5u to=6.1u
 let step_mv = (vref_before - vref_min) * 1e3
 print step_mv
 write top.raw v(vref) v(kick)

@@ -1,4 +1,6 @@
 * trabrok
+.include wires/trabrok_wires.sp
+
 .subckt trabrok vdda vssa vddl vref en speed trim4 trim3 trim2 trim1 trim0 clk rst_n ready
 
 * vddl domain
@@ -18,4 +20,7 @@ xl_t0 t0 y0 tb0 okb vssa vddl vdda vssa trabrok_lvl
 
 * vdda domain; a trim switch closes while its bit is low
 xana vref on onb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa trabrok_analog
+
+xw clk rst_n en speed trim4 trim3 trim2 trim1 trim0
++ core_on bias_fast cc_small ready t4 t3 t2 t1 t0 vssa trabrok_wires
 .ends trabrok

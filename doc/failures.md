@@ -75,6 +75,21 @@ Fix: benches that simulate the stdcell netlist cap the step at 0.2 ns; caps of
 0.5 ns and 1 ns still failed. At ff_hot the whole-circuit run stalled even so,
 at 3.95 us; a shunt of 1 fF on every node (ngspice's cshunt) added to the cap
 let the logic bench run at ff_hot. The fix is empirical.
+The cap and the shunt were later dropped (next entry).
+
+## Kit gate on an ideal ramp stalled the transient
+
+With the logic pins driven by kit buffers straight from 1 ns sources, ngspice
+stopped with "timestep too small" at the first stage of the clock buffer,
+always at a rising clock edge, at step limits of 10, 5 and 2 ns and once at
+1 ns. It moved with the step history and survived itl4=100, the KLU solver and
+a node shunt. Only a node tolerance of 1 mV let the step through: the iterates
+at the stage that the ramp drives kept moving 0.2 to 1 mV at every step size.
+A buffer in front moved the failure to the first buffer.
+Fix: each source reaches its buffer through 1 kohm and 100 fF. The whole
+circuit then runs at every corner with steps up to 4 ns. At 10 ns the 1 mV
+ringing of the recovery is lost (t_rec 147 instead of 101 ns at tt), and
+ss_cold stalled once in a dummy npn.
 
 ## AC return ratio disagrees with the transient
 
