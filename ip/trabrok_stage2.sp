@@ -1,12 +1,17 @@
 * trabrok_stage2
 .subckt trabrok_stage2 out1 vref nbias bf bfb ccs run vdda vssa
 
-* common source: weak inversion keeps out1 within 0.2 v between modes
-xmcs vref out1 vdda vdda sg13_hv_pmos w=200u l=0.5u ng=20 as=34e-12 ad=34e-12 ps=240u pd=240u
+* common source: narrow enough that its vsg in low power leaves the mirror
+* output 0.3 v of vds at 110 c, ff; wider, the mirror ratio falls when hot
+xmcs vref out1 vdda vdda sg13_hv_pmos w=70u l=0.5u ng=7 as=11.9e-12 ad=11.9e-12 ps=84u pd=84u
 
-* sink: 10 fingers of the 5 ua diode in low power, 50 more in fast
-* 50 ua in low power: out1 moves 141 mv between modes, 170 mv with 25 ua
-xmslp vref nbias vssa vssa sg13_hv_nmos w=20u l=2u ng=10 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
+* sink: 13 fingers of the 5 ua diode in low power, 50 more in fast
+* 65 ua in low power: mode offset 0.52 mv at tt, 0.57 mv with 50 ua
+* 7 of the 13 wait for run: with all from the start, vref hung near 0.6 v
+* after the release at ss_cold
+xmslp vref nbias vssa vssa sg13_hv_nmos w=12u l=2u ng=6 as=2.04e-12 ad=2.04e-12 ps=16.8u pd=16.8u
+xmslg nl nbias vssa vssa sg13_hv_nmos w=14u l=2u ng=7 as=2.38e-12 ad=2.38e-12 ps=19.6u pd=19.6u
+xmslr vref run nl vssa sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
 xmsf nf nbias vssa vssa sg13_hv_nmos w=100u l=2u ng=50 as=17e-12 ad=17e-12 ps=140u pd=140u
 * fast fingers wait for the start-up's delayed release
 xmsw vref bf nsw vssa sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4e-12 ad=3.4e-12 ps=28u pd=28u
@@ -22,8 +27,9 @@ xgp3 csb run vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps
 xgin cs csb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xgip cs csb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
-* miller capacitor, always in
-xcc out1 vref cap_cmim w=20u l=20u
+* miller capacitor, always in; 0.73 pf keeps the fast kick from ringing at
+* this cs's gm (0.6 pf: 154 ns at tt)
+xcc out1 vref cap_cmim w=22u l=22u
 
 * low-power capacitor, switched on its out1 side; in whenever cs or bf is low
 xcclp vref ncl cap_cmim w=48u l=48u
@@ -33,9 +39,9 @@ xslp2 ncl bf out1 vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36e-12 ad=1.36e-12 ps
 * while out, its plate is held at a replica of out1 in low power
 xshd1 ncl csb nhm vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 xshd2 nhm bfb vhold vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
-* replica: one cs finger at the low-power density, 2.5 ua
-xmrep vhold vhold vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u
+* replica: a quarter cs finger at the low-power density, 2.5 ua
+xmrep vhold vhold vdda vdda sg13_hv_pmos w=2.5u l=0.5u ng=1 as=0.85e-12 ad=0.85e-12 ps=5.7u pd=5.7u
 xmrs vhold nbias vssa vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
-xw out1 vref ncl nf vssa trabrok_stage2_wires
+xw out1 vref ncl nf nl vssa trabrok_stage2_wires
 .ends trabrok_stage2

@@ -170,6 +170,30 @@ became 1 + 3.8/25 = 1.152. Code 16 now gives 1.2013 V at tt, trimmed drift in
 fast mode fell from 35 to 5.3 ppm/C, and all 30 samples trim to within
 1.94 mV at every corner.
 
+## Low-power drift at ff_hot
+
+Box drift in low-power mode was 75 ppm/C at tt and 128 to 159 ppm/C at
+ff_hot, against 35 to 39 ppm/C in fast mode. The CS device (W 200 um) was
+weakly inverted at the 50 uA low-power sink, so out1 sat high and left the
+mirror's output device 0.18 V of drain-source voltage at 110 C; the mirror
+ratio moved 2.6% over temperature and the PTAT current with it.
+Fix: CS W 70 um, low-power sink 65 uA (the mode offset stays at 0.52 mV), and
+the Miller capacitor from 0.6 to 0.73 pF, since the CS's lower gm made the fast
+kick ring (154 ns at tt with 0.6 pF). The mirror output now keeps 0.32 V; drift
+is at most 10.8 ppm/C in low power and 7.0 ppm/C in fast mode at every corner
+and supply. A CS of W 200 um, L 1 um gave a similar drift, but its gate area
+slowed the fast kick to 176 ns at tt.
+
+## Low-power start hung at ss_cold
+
+With the CS at W 70 um and all 65 uA of the low-power sink on from the start,
+start-up at ss_cold took 25.8 us and VREF hung near 0.6 V after the release:
+the sink exceeded the injector's 50 uA design point and the narrow CS gave
+little current with out1 near 2.3 V.
+Fix: 7 of the 13 low-power fingers wait for `run`, as the fast fingers do.
+Start-up at ss_cold is 4.8 us; with all 13 waiting, VREF overshot to 1.30 V
+on the 1 us ramp at ff_hot.
+
 ## Trim range short of the corner shift plus 4 sigma (open)
 
 Every one of the 30 samples trims at each corner, but the rule that the code
