@@ -48,6 +48,9 @@ SUPPLY_NETS = (
     "xdut.xstart.s5m"
 ).split()
 
+# step limits of the settling transient, tried in turn where one stalls
+SETTLE_STEPS = (50e-9, 20e-9, 10e-9)
+
 # a long step of a chain is halved at most this often
 HALVINGS = 4
 
@@ -220,13 +223,23 @@ class Top:
         return [float(x.real) for x in plot.scale], points
 
     def settle(self, c, stop=12e-6):
-        """A transient from zero through the start-up; its last point."""
+        """A transient from zero through the start-up; its last point.
+
+        A stall ("timestep too small") depends on the step history, so a run
+        that stalls is tried again with a shorter step limit, twice at most."""
         raw = self._raw("settle")
-        control = [self._save(),
-                   f"tran 50n {stop:.6g} {stop - 0.1e-6:.6g} 50n",
-                   f"write {raw.name}"]
-        self._run(self._deck(c, self._fixed(c, ramp=True), {}, control,
-                             bounded=False), "settle")
+        for limit in SETTLE_STEPS:
+            control = [self._save(),
+                       f"tran {limit:.6g} {stop:.6g} {stop - 0.1e-6:.6g} "
+                       f"{limit:.6g}",
+                       f"write {raw.name}"]
+            try:
+                self._run(self._deck(c, self._fixed(c, ramp=True), {},
+                                     control, bounded=False), "settle")
+                break
+            except PointError:
+                if limit == SETTLE_STEPS[-1]:
+                    raise
         point = self._points(raw)[1][-1]
         self.check(point, c, "settled transient")
         return point
