@@ -23,45 +23,49 @@ SystemVerilog synthesised to the kit's stdcells.
                                       +------------- out1 ------------------------+
                                                       |
                                       trabrok_stage2: PMOS common source, Miller Cc,
-                                      switched Cc_lp, sink 50 uA (LP) / 300 uA (fast) --> VREF
+                                      switched Cc_lp, sink 65 uA (LP) / 315 uA (fast) --> VREF
                                       trabrok_startup: release sense, saturation restart
                                       trabrok_decap: 20 pF cap_cmim on VREF
 ```
 
 ## Results
 
-Figures from `signoff run signoff/trabrok.toml` on the schematic with
-estimated wire loads, at tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and ff_hot
-(3.6 V, 110 C); the value is the worst over corners and loads, and the corner
-column says where it fell. No mismatch sample and no extracted core has been
-run yet; those rows are open in signoff/pending.
+Figures from `signoff run signoff/trabrok.toml` in CI (.ci/run on a clean
+clone), on the schematic with estimated wire loads, at tt (3.3 V, 27 C),
+ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 110 C); the value is the worst over
+corners, supplies, loads and mismatch samples, and the corner column says where
+it fell. No extracted core has been run yet; that is open in signoff/pending.
 
 | figure | limit | value | corner | view | run |
 |---|---|---|---|---|---|
-| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 127.2 ns (tt 100.8 ns) | ff_hot | schematic | top |
-| fast kick recovery, 0 to 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 127.5 ns | ff_hot, 5 pF | schematic | kick_fast |
-| low-power kick recovery, 0 to 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 414 ns | ss_cold, 5 pF | schematic | kick_lp |
-| phase margin, fast (loop.pm_fast_deg) | >= 45 deg | open: no trustworthy figure (see below) | tt | schematic | loop |
-| phase margin, low power (loop.pm_lp_deg) | >= 45 deg | open: no trustworthy figure (see below) | tt | schematic | loop |
-| supply current, fast (idd.fast_ua) | <= 700 uA | 339.8 uA | tt | schematic | idd |
-| supply current, low power (idd.lp_ua) | <= 150 uA | 100.6 uA | tt | schematic | idd |
-| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 5.5 us | ss_cold | schematic | startup |
-| accuracy after trim (trim.err_mv) | <= 2.5 mV | open: trim bench unfinished | | | trim |
-| box drift (drift.ppm_per_c) | <= 50 ppm/C | open: drift bench unfinished | | | drift |
-| supply rejection at 100 kHz, fast (psrr.fast_100k_db), stretch | >= 40 dB | 32.3 dB | ss_cold | schematic | psrr |
+| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 134.5 ns (tt 114.0 ns) | ss_cold | schematic | top |
+| accuracy after trim, 30 mismatch samples a corner (trim.err_mv) | <= 2.5 mV | 1.66 mV | ff_hot, sample 24 | schematic | trim |
+| box drift, 0 to 110 C, both modes, 3.0 and 3.6 V (drift.ppm_per_c) | <= 50 ppm/C | 10.8 ppm/C | ff_hot, 3.0 V | schematic | drift |
+| fast kick recovery, 0 to 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 134.3 ns | ss_cold, 5 pF | schematic | kick_fast |
+| low-power kick recovery, 0 to 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 484.5 ns | ss_cold, 5 pF | schematic | kick_lp |
+| phase margin, fast, 0 to 5 pF (loop.pm_fast_deg) | >= 45 deg | 60.9 deg | ff_hot, 5 pF | schematic | loop |
+| phase margin, low power, 0 to 5 pF (loop.pm_lp_deg) | >= 45 deg | 86.4 deg | ff_hot, 5 pF | schematic | loop |
+| supply current, fast (idd.fast_ua) | <= 700 uA | 358.9 uA | tt | schematic | idd |
+| supply current, low power (idd.lp_ua) | <= 150 uA | 116.4 uA | tt | schematic | idd |
+| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 4.8 us | ss_cold | schematic | startup |
+| stretch: box drift (drift.ppm_per_c) | <= 30 ppm/C | 10.8 ppm/C | ff_hot, 3.0 V | schematic | drift |
+| stretch: supply rejection at 100 kHz, fast (psrr.fast_100k_db) | >= 40 dB | 30.8 dB, missed | ss_cold | schematic | psrr |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | tt | RTL and gates | logic |
 
-The mode bench gives the SPEED glitch (about 200 mV into fast mode and 135 mV
-back to low power, settled within 1.7 and 2.5 us) and a mode offset of 0.53 mV.
-The phase-margin rows have no figure: the whole circuit's operating point only
-converges through ngspice's transient operating point, after which npn13G2's
-AC response is wrong, so the AC return ratio cannot be trusted (doc/failures.md
-has the measurements). The kick benches recover within their limits at every load
-and corner run so far. The power
-sequencing bench (seq) brings VREF up in low power at code 16 with VDDL at
-0 V, within 5.0 us of the supply ramp (ss_cold). The trim and drift benches
-(benches/trim.sp, benches/drift.sp) are unfinished: one trim search at tt did
-not end within 15 minutes, so neither is a bench of the configuration yet.
+The trim bench trims each sample by bisection at 25 C in fast mode and
+3.3 V, then reads that code at 3.0, 3.3 and 3.6 V in both modes. Over its
+30 samples a corner the untrimmed VREF at code 16 has a sigma of 7.8 mV and a
+mean of -3.0 mV at tt, +3.8 mV at ss_cold and -7.3 mV at ff_hot; the chosen
+codes span 4 to 29 of 0 to 31, one code is 1.6 mV, the codes reach -25.3 and
++22.7 mV from code 16, and the mode offset is 0.52 to 0.55 mV at tt. The drift
+bench prints the closed trim switches' share of R2's voltage: 0.35% at tt,
+code 16, against 0.1% in the plan. The loop bench gives the fast loop's
+unity-gain frequency: 3.6 MHz at ss_cold and 5.1 MHz at ff_hot, 5 pF. The
+mode bench gives the SPEED glitch (233 mV worst, ff_hot, on the return to low
+power with Cc_lp's plate dragged to VSSA), settled within 1.7 us into fast
+mode and 2.8 us back. The power-sequencing
+bench (seq) brings VREF up in low power at code 16 with VDDL at 0 V within
+4.2 us of the supply ramp (ss_cold).
 
 ## Running
 
@@ -80,9 +84,12 @@ The tests (pytest, the logic benches, then `signoff run signoff/trabrok.toml`):
     make test
 
 One bench at one corner while designing: `make bench-kick_fast CORNER=ss_cold`.
-`.ci/run` installs what CI needs and runs `make test`. On 8 cores a whole run
-took 28 minutes; the whole-circuit bench takes about 20 minutes a corner,
-because the stdcell netlist needs steps under 0.2 ns.
+`.ci/run` installs what CI needs and runs `make test`. On 8 cores the whole run
+took 9 minutes 40 seconds, of which the rows of `signoff run` took 554 seconds
+at three corners, with 30 mismatch samples of the trim bench at each. Times of single benches at one
+corner, from `signoff sim` runs on the same machine: top 4 to 5 minutes (logic
+pins from kit buffers, steps up to 4 ns, the kick 5.6 us after power-up), trim
+about 1 minute for 30 samples, drift and loop 10 to 20 seconds.
 
 ## Layout of the project
 
@@ -91,8 +98,8 @@ because the stdcell netlist needs steps under 0.2 ns.
 | ip/ | one subcircuit a block; ip/wires/ holds each block's estimated wire loads; trabrok.sp is the top cell, trabrok_analog.sp its VDDA side |
 | ip/trabrok_core_array.sp | the npn array, generated by scripts/core_array.py |
 | rtl/ | trabrok_ctrl.sv and its Yosys script; `make ctrl` writes build/ctrl/trabrok_ctrl.sp on the kit's stdcells |
-| benches/ | ngspice decks, one per figure group, and benches/kicker.sp |
+| benches/ | ngspice decks, one per figure group, and benches/kicker.sp; trim.py, drift.py and loop.py drive plain operating points through benches/oppoint.py |
 | meas/ | recovery time, box drift and phase margin from ngspice raw files |
 | tests/ | pytest cases for meas/, logic testbenches |
 | signoff/ | trabrok.toml, the locked limits and the pending list |
-| doc/ | review table, design review, design failures |
+| doc/ | design review with the review table (design_review.rst), design failures |

@@ -168,7 +168,7 @@ codes. The drift bench over codes at tt showed the flattest base voltage over
 Fix: R2's fixed part grew by half a unit (four codes) and the divider ratio
 became 1 + 3.8/25 = 1.152. Code 16 now gives 1.2013 V at tt, trimmed drift in
 fast mode fell from 35 to 5.3 ppm/C, and all 30 samples trim to within
-1.94 mV at every corner.
+1.94 mV at every corner (1.66 mV with the stage-2 change of the next entry).
 
 ## Low-power drift at ff_hot
 
@@ -198,8 +198,8 @@ on the 1 us ramp at ff_hot.
 
 Every one of the 30 samples trims at each corner, but the rule that the code
 range covers the corner shift plus 4 sigma of the untrimmed spread fails: the
-range is -25.3 to +22.8 mV at its narrowest, the sigma 7.8 mV and the shifts
-+6 mV (ss_cold) and -5 mV (ff_hot). Untrimmed VREF at code 16 over the same
+codes reach -25.3 and +22.7 mV from code 16, the sigma is 7.8 mV and the
+means are -3.0 mV (tt), +3.8 mV (ss_cold) and -7.3 mV (ff_hot). Untrimmed VREF at code 16 over the same
 30 seeds at tt, with one block of the kit's mismatch at a time: all blocks
 7.77 mV sigma, the npn models alone 6.40 mV, so the mirror, the resistors and
 the rest give about 4.4 mV. The pair doubled to Q1 = 32, Q2 = 256 units (a
