@@ -3,9 +3,8 @@
 the row's supply in both modes; box-method drift on plain operating points."""
 
 import os
-import sys
 
-from oppoint import Conditions, PointError, Top, figure, trim
+from oppoint import Conditions, PointError, Top, figure, run, trim
 from meas.drift import DriftError, box_ppm, worst_box_ppm
 
 SPAN = (0.0, 110.0)
@@ -61,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except PointError as err:
-        print(f"Error: {err}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

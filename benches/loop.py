@@ -7,7 +7,7 @@ import os
 import subprocess
 import sys
 
-from oppoint import ROOT, Conditions, PointError, Top
+from oppoint import ROOT, Conditions, PointError, Top, figure, run
 
 AC = "ac dec 40 1 1g"
 
@@ -48,12 +48,8 @@ def main():
         if measured.returncode != 0:
             raise PointError(f"loop {tag}: {measured.stdout.strip()} "
                              f"{measured.stderr.strip()}")
-    print(f"runs = {top.runs}")
+    figure("runs", top.runs)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except PointError as err:
-        print(f"Error: {err}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

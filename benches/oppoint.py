@@ -226,7 +226,7 @@ class Top:
         """A transient from zero through the start-up; its last point.
 
         A stall ("timestep too small") depends on the step history, so a run
-        that stalls is tried again with a shorter step limit, twice at most."""
+        that fails is tried again with a shorter step limit, twice at most."""
         raw = self._raw("settle")
         for limit in SETTLE_STEPS:
             control = [self._save(),
@@ -419,3 +419,12 @@ def figure(name, value):
     if value != value or value in (float("inf"), float("-inf")):
         raise PointError(f"{name} came out as {value}")
     print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    """Runs a bench's main; a failed point prints its reason and exits 1."""
+    try:
+        main()
+    except PointError as err:
+        print(f"Error: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -3,9 +3,7 @@
 code at 3.0, 3.3 and 3.6 V in both modes at 25 C, on plain operating
 points; VREF moves by tens of microvolts, smoothly, over that range."""
 
-import sys
-
-from oppoint import NOMINAL, Conditions, PointError, Top, figure, trim
+from oppoint import NOMINAL, Conditions, Top, figure, run, trim
 
 
 def main():
@@ -35,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except PointError as err:
-        print(f"Error: {err}", file=sys.stderr)
-        sys.exit(1)
+    run(main)
