@@ -85,7 +85,7 @@ The tests (pytest, the logic benches, then `signoff run signoff/trabrok.toml`):
 
 One bench at one corner while designing: `make bench-kick_fast CORNER=ss_cold`.
 `.ci/run` installs what CI needs and runs `make test`. On 8 cores the whole run
-took 9 minutes 40 seconds, of which the rows of `signoff run` took 554 seconds
+took 9 minutes 20 seconds, of which the rows of `signoff run` took 529 seconds
 at three corners, with 30 mismatch samples of the trim bench at each. Times of single benches at one
 corner, from `signoff sim` runs on the same machine: top 4 to 5 minutes (logic
 pins from kit buffers, steps up to 4 ns, the kick 5.6 us after power-up), trim
