@@ -153,10 +153,13 @@ class Top:
     @staticmethod
     def _fixed(c, ramp=False):
         """Supply, and each control pin through 1 kohm from a source."""
-        def level(volts):
-            return f"pwl(0 0 1u {volts:.6g})" if ramp else f"{volts:.6g}"
+        def level(volts, start=0.0):
+            return (f"pwl(0 {start:.6g} 1u {volts:.6g})" if ramp
+                    else f"{volts:.6g}")
 
-        lines = [f"vdda vdda 0 {level(c.supply)}"]
+        # VDDA's ramp starts at 1 uV: with every source at exactly 0 V the
+        # first operating point of some mismatch samples is singular
+        lines = [f"vdda vdda 0 {level(c.supply, start=1e-6)}"]
         for pin, share in c.pins().items():
             lines.append(f"v{pin} s{pin} 0 {level(share * c.supply)}")
             lines.append(f"r{pin} s{pin} {pin} 1k")

@@ -3,23 +3,38 @@
 
 import sys
 
-SIZE = 12
-Q1_PLACES = {(row, col) for row in (1, 4, 7, 10) for col in (1, 4, 7, 10)}
+# Q1 and Q2 share a ROWS x COLS grid, one Q1 unit in nine: two a row, nine
+# columns apart, the pair moving three columns on from row to row. The lattice
+# is point-symmetric about the grid's centre (common centroid) and gives every
+# Q1 unit Q2 units all round. A ring of dummies closes the grid.
+ROWS = 16
+COLS = 18
+Q1_UNITS = 32
+Q2_UNITS = ROWS * COLS - Q1_UNITS
 PTAT_UNITS = 8
 
 
+# the lattice's phase that makes it point-symmetric: (r, c) and
+# (ROWS-1-r, COLS-1-c) both on it
+PHASE = -5 * (COLS - 1 + 3 * (ROWS - 1)) % 9
+
+
+def is_q1(row, col):
+    return (col + 3 * row + PHASE) % 9 == 0
+
+
 def places():
-    for row in range(-1, SIZE + 1):
-        for col in range(-1, SIZE + 1):
-            ring = row in (-1, SIZE) or col in (-1, SIZE)
+    for row in range(-1, ROWS + 1):
+        for col in range(-1, COLS + 1):
+            ring = row in (-1, ROWS) or col in (-1, COLS)
             if ring:
                 yield row, col, "dummy"
-            elif (row, col) in Q1_PLACES:
+            elif is_q1(row, col):
                 yield row, col, "q1"
             else:
                 yield row, col, "q2"
     for col in range(-1, PTAT_UNITS + 1):
-        yield SIZE + 1, col, "dummy" if col in (-1, PTAT_UNITS) else "q3"
+        yield ROWS + 1, col, "dummy" if col in (-1, PTAT_UNITS) else "q3"
 
 
 def main(path):
@@ -32,12 +47,21 @@ def main(path):
         ".subckt trabrok_core_array c1 c2 c3 vb e1 e2 e3 dum vssa",
     ]
     count = {}
+    q1_rows, q1_cols = 0, 0
     for row, col, kind in places():
         count[kind] = count.get(kind, 0) + 1
+        if kind == "q1":
+            q1_rows += row
+            q1_cols += col
         name = f"xq_{kind}_r{row + 1}c{col + 1}"
         lines.append(f"{name} {nets[kind]} vssa npn13G2 Nx=1 selft=0")
     lines.append(".ends trabrok_core_array")
-    assert count == {"q1": 16, "q2": 128, "q3": PTAT_UNITS, "dummy": 4 * (SIZE + 1) + 2}, count
+    assert count == {"q1": Q1_UNITS, "q2": Q2_UNITS, "q3": PTAT_UNITS,
+                     "dummy": 2 * (ROWS + 2) + 2 * COLS + 2}, count
+    assert Q2_UNITS == 8 * Q1_UNITS, Q2_UNITS
+    # Q1's centroid is the grid's
+    assert 2 * q1_rows == Q1_UNITS * (ROWS - 1), q1_rows
+    assert 2 * q1_cols == Q1_UNITS * (COLS - 1), q1_cols
     with open(path, "w") as out:
         out.write("\n".join(lines) + "\n")
 

@@ -196,14 +196,33 @@ on the 1 us ramp at ff_hot.
 
 ## Trim range short of the corner shift plus 4 sigma (open)
 
-Every one of the 30 samples trims at each corner, but the rule that the code
-range covers the corner shift plus 4 sigma of the untrimmed spread fails: the
-codes reach -25.3 and +22.7 mV from code 16, the sigma is 7.8 mV and the
-means are -3.0 mV (tt), +3.8 mV (ss_cold) and -7.3 mV (ff_hot). Untrimmed VREF at code 16 over the same
-30 seeds at tt, with one block of the kit's mismatch at a time: all blocks
-7.77 mV sigma, the npn models alone 6.40 mV, so the mirror, the resistors and
-the rest give about 4.4 mV. The pair doubled to Q1 = 32, Q2 = 256 units (a
-scratch netlist, not the product) gave 6.11 mV with all blocks, and moved the
-mean by -15.7 mV, which a new divider ratio would take up. Doubling alone
-leaves 4 sigma plus the shift at about 30 mV, so the mirror's and the
-resistors' share must come down too before the rule holds.
+The codes must reach the corner's mean untrimmed VREF plus and minus 4 sigma
+at every corner. With Q1 = 16, Q2 = 128 the sigma was 7.75 mV: the npn pair
+6.4 mV (the kit draws one area mismatch per unit instance), R1/R2's ratio
+2.2, the mirror's threshold 2.3, its degeneration 0.85, the divider 0.55.
+The means spread 10.6 mV between ss_cold and ff_hot, so in the 53.8 mV that
+the codes reach the rule needs sigma below about 4.7 mV.
+
+- Pair doubled to Q1 = 32, Q2 = 256 (one Q1 unit in nine, point-symmetric
+  lattice), R1 9 units, R2's fixed part 31.25, 1 + Ra/Rb = 1.150 (VB0
+  1.0432 V): sigma 5.86 mV, means +0.7, +7.4, -3.6 mV, codes reach -27.9 and
+  +26.0 mV. Fails at ss_cold by 4.9 mV. Over these 30 seeds the pair alone
+  gives 5.2 mV; over 120 other seeds 4.3 mV.
+- Also R1, R2 and trim units W 2 um L 4.26 um, degeneration W 2 um L 208 um,
+  divider W 2 um L 16 um (each the same ohms on four times the area) and the
+  mirror W 32 um L 2 um: the rest fell from 4.4 to 1.6 mV, sigma 5.34 mV,
+  fails at ss_cold by 2.3 mV; the mirror's gate load with the larger array
+  slowed the fast kick to 219 ns at ss_cold, 5 pF (W 24 um L 1.5 um: 203 ns).
+- Q1 = 48, Q2 = 384 with those resistors: sigma 4.61 mV, means +0.1, +6.7,
+  -4.0 mV; the rule holds (margins 8.1, 1.6, 6.3 mV), but the array's base
+  and collector load cut the fast phase margin to 47 deg and slowed the fast
+  kick to 246 ns at ss_cold, 5 pF (225 ns with the W 16 um mirror).
+
+Kept: the second design with the W 16 um L 1 um mirror. Sigma 5.36 mV, means
++0.7 (tt), +7.2 (ss_cold), -3.4 mV (ff_hot), codes reach -27.9 and +25.9 mV:
+the rule holds at tt (3.8 mV to spare) and ff_hot (3.0) and fails at ss_cold
+by 2.7 mV. Every sample trims to within 1.50 mV; drift at most 17.7 ppm/C,
+fast kick 142 ns, fast phase margin 60 deg. Closing the rule needs the
+48/384 pair and a fast loop that carries its load.
+One tt sample (3) stops in the settling transient's first operating point,
+with every supply at exactly 0 V; from 1 uV it solves, with the figures above.
