@@ -11,20 +11,22 @@ all: ctrl
 -include mk/*.mk
 
 # the whole circuit at the typical corner
-main: ctrl
+main: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) top --corner $(CORNER)
 
 # one bench at one corner: make bench-kick_fast CORNER=ss_cold
-$(addprefix bench-,$(BENCHES)): bench-%: ctrl
+$(addprefix bench-,$(BENCHES)): bench-%: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+# the drawn core alone (DRC, LVS, its own row), then every row of the IP on it
+signoff: ctrl layout
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-test: pytest logic-test signoff
+test: pytest logic-test layout-rules signoff
 
 clean:
 	rm -rf build

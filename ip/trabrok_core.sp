@@ -107,7 +107,8 @@ xmm2 out1 d1 s2 s2 sg13_hv_pmos w=16u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=19.4u
 xrd1 vdda s1 vssa rppd w=2u l=208u
 xrd2 vdda s2 vssa rppd w=2u l=208u
 
-* ptat leg for copies, 5 ua at the core's density
+* ptat leg for copies: about 4.6 ua at tt (0.385 v on e3, trim bench); its 8
+* units run at about twice q1's current density since q1 doubled to 32 units
 xr3 e3 vssa vssa rppd w=0.5u l=160u
 xmp3 pbias pbias s3 s3 sg13_hv_pmos w=2u l=1u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 xrd3a vdda s3m vssa rppd w=1u l=110u

@@ -27,9 +27,10 @@ xgp3 csb run vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps
 xgin cs csb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xgip cs csb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
-* miller capacitor, always in; 0.73 pf keeps the fast kick from ringing at
-* this cs's gm (0.6 pf: 154 ns at tt)
-xcc out1 vref cap_cmim w=22u l=22u
+* miller capacitor, always in; 1.09 pf keeps the fast kick from ringing with
+* the drawn core's array load on vb, c2 and e2 (0.73 pf: 207 ns at tt and
+* 232 ns at ss_cold, 5 pf, on the extracted core; 1.09 pf: 150 and 179 ns)
+xcc out1 vref cap_cmim w=27u l=27u
 
 * low-power capacitor, switched on its out1 side; in whenever cs or bf is low
 xcclp vref ncl cap_cmim w=48u l=48u
