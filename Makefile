@@ -11,18 +11,18 @@ all: ctrl
 -include mk/*.mk
 
 # the whole circuit at the typical corner
-main: ctrl layout
+main: ctrl extract
 	$(SIGNOFF) sim $(CONFIG) top --corner $(CORNER)
 
 # one bench at one corner: make bench-kick_fast CORNER=ss_cold
-$(addprefix bench-,$(BENCHES)): bench-%: ctrl layout
+$(addprefix bench-,$(BENCHES)): bench-%: ctrl extract
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core alone (DRC, LVS, its own row), then every row of the IP on it
-signoff: ctrl layout
+signoff: ctrl extract
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 

@@ -13,3 +13,15 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS): layout/core.py layout/draw.py scripts/core_array.py ip/trabrok_core.sp
 	@mkdir -p $(LAYOUT_DIR)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py -o $@
+
+# the drawn core's netlist that signoff/trabrok.toml simulates: Magic's
+# extraction (signoff extract) with the schematic's selft=0 on the npn array
+EXTRACTED     := build/extracted/trabrok_core.spice
+EXTRACTED_SIM := build/extracted/trabrok_core_selft0.spice
+
+.PHONY: extract
+extract: $(EXTRACTED_SIM)
+
+$(EXTRACTED_SIM): $(LAYOUT_GDS) layout/selft.py ip/trabrok_core.sp ip/trabrok_core_array.sp signoff/core.toml
+	signoff extract signoff/core.toml trabrok_core
+	python3 layout/selft.py $(EXTRACTED) $@

@@ -226,3 +226,56 @@ fast kick 142 ns, fast phase margin 60 deg. Closing the rule needs the
 48/384 pair and a fast loop that carries its load.
 One tt sample (3) stops in the settling transient's first operating point,
 with every supply at exactly 0 V; from 1 uV it solves, with the figures above.
+
+## Drawn npn array: collectors turned p+
+
+A pSD box filled over the npn units to meet the substrate ties made their
+collectors p+; Magic found no npn and c1 was shorted to vssa.
+Fix: the unit's pSD is a ring, so only the tie strips' implant is widened to
+meet it.
+
+## Drawn core: long risers slowed the fast kick
+
+Small devices' nets climbed about 150 um to the channel at 0.7 um pitch, which
+put 153 fF on d1, and the fast kick on the extracted core took 181 ns at tt
+(0 pF) against 105 ns on the schematic.
+Fix: every block hangs from the channel, so risers are short and 1.0 um
+apart (d1 28 fF, out1 23 fF, vcas 59 fF).
+
+## Drawn core: nodes inside resistor chains vanished
+
+The loop bench probes s3m and s4m, which the first extraction had renamed.
+Fix: every net of the core is labelled in the layout.
+
+## Drawn core: the npn array's wiring loads the loop
+
+With the pair doubled to 32/256 units and full-length Metal2 rows, the
+extraction gave vb 600 fF, c2 515 fF and e2 510 fF. Added to the schematic one
+net at a time, c2, the dummies' node, e2 and vb each cost 2.5 to 5 deg of fast
+phase margin; a load on c1 alone to match c2's gave some back, since the loop
+sees their difference. Metal3 straps over the units in mirror-image columns
+for Q1 and Q2, short Metal2 tracks per row and the dummies wired to the ring
+cut them to vb 349, c2 300, e2 329 fF. The fast kick at 5 pF was still
+207 ns at tt and 232 ns at ss_cold: VREF rang at about 6 MHz (fast phase
+margin 52 deg at tt, 5 pF).
+Fix: the Miller capacitor from 0.73 to 1.09 pF: 150 ns at tt and 179 ns at
+ss_cold, 5 pF, fast phase margin 68 deg at tt (`signoff sim` runs of
+kick_fast and loop on the extracted core). A 0.5 or 0.9 pF capacitor from
+VREF to vb, across the divider's upper leg, did not help (208 ns at tt).
+
+## Extracted core: no operating point at ff_hot
+
+With the drawn core, the loop bench's plain `op` at ff_hot failed with every
+node at nan in its first solve. Magic's netlist has no selft=0 on the npn
+units (a layout cannot carry a simulation parameter), so the kit's default
+self-heating came back, whose thermal node turns nan in hot ops.
+Fix: layout/selft.py writes the simulated netlist from Magic's extraction with
+selft=0 on every npn13G2, as the schematic has it (`make extract`), and
+signoff/trabrok.toml names it as the core's extracted netlist.
+
+## Start-up bench too long on the extracted core
+
+The start-up deck ran its four cases as four copies of the analog top in one
+160 us transient; with the drawn core it ran more than 20 minutes a corner.
+Fix: benches/startup.py runs each case as its own deck and ngspice process,
+for 30 us, or 160 us for the 100 us ramp: 3 minutes at tt.
