@@ -17,7 +17,7 @@ SystemVerilog synthesised to the kit's stdcells.
  READY <------------------/                                                             |   |
                            VDDL present? --> trabrok_lvok (forces the defaults)         v   v
                                       +------------- trabrok_core ---------------+
-                                      | Q1 16 / Q2 128 npn13G2 units, R1, R2+trim |
+                                      | Q1 32 / Q2 256 npn13G2 units, R1, R2+trim |
                                       | degenerated PMOS mirror, NMOS cascodes,   |
                                       | PTAT leg, divider VREF -> VB              |
                                       +------------- out1 ------------------------+
@@ -30,76 +30,99 @@ SystemVerilog synthesised to the kit's stdcells.
 
 ## Results
 
-Figures from `signoff run signoff/trabrok.toml` in CI (.ci/run on a clean
-clone), on the schematic with estimated wire loads, at tt (3.3 V, 27 C),
-ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 110 C); the value is the worst over
-corners, supplies, loads and mismatch samples, and the corner column says where
-it fell. No extracted core has been run yet; that is open in signoff/pending.
+Figures from the CI run of commit 586faf6 (`.ci/run` on a clean clone, empty
+HOME): `signoff run signoff/trabrok.toml` at tt (3.3 V, 27 C), ss_cold
+(3.0 V, 0 C) and ff_hot (3.6 V, 110 C). The view is the drawn core's
+extraction (Magic, capacitance only, with the schematic's selft=0 on the npn
+array) together with the schematic of the second stage, start-up, decap,
+level shifters and the logic's gate netlist; signoff prints these rows as met
+"on the schematic" since those blocks are not drawn. The value is the worst
+over corners, supplies, loads and mismatch samples; the corner column says
+where it fell.
 
 | figure | limit | value | corner | view | run |
 |---|---|---|---|---|---|
-| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 134.5 ns (tt 114.0 ns) | ss_cold | schematic | top |
-| accuracy after trim, 30 mismatch samples a corner (trim.err_mv) | <= 2.5 mV | 1.66 mV | ff_hot, sample 24 | schematic | trim |
-| box drift, 0 to 110 C, both modes, 3.0 and 3.6 V (drift.ppm_per_c) | <= 50 ppm/C | 10.8 ppm/C | ff_hot, 3.0 V | schematic | drift |
-| fast kick recovery, 0 to 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 134.3 ns | ss_cold, 5 pF | schematic | kick_fast |
-| low-power kick recovery, 0 to 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 484.5 ns | ss_cold, 5 pF | schematic | kick_lp |
-| phase margin, fast, 0 to 5 pF (loop.pm_fast_deg) | >= 45 deg | 60.9 deg | ff_hot, 5 pF | schematic | loop |
-| phase margin, low power, 0 to 5 pF (loop.pm_lp_deg) | >= 45 deg | 86.4 deg | ff_hot, 5 pF | schematic | loop |
-| supply current, fast (idd.fast_ua) | <= 700 uA | 358.9 uA | tt | schematic | idd |
-| supply current, low power (idd.lp_ua) | <= 150 uA | 116.4 uA | tt | schematic | idd |
-| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 4.8 us | ss_cold | schematic | startup |
-| stretch: box drift (drift.ppm_per_c) | <= 30 ppm/C | 10.8 ppm/C | ff_hot, 3.0 V | schematic | drift |
-| stretch: supply rejection at 100 kHz, fast (psrr.fast_100k_db) | >= 40 dB | 30.8 dB, missed | ss_cold | schematic | psrr |
+| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 179.6 ns (tt 150.1 ns) | ss_cold | extracted core | top |
+| accuracy after trim, 30 mismatch samples a corner (trim.err_mv) | <= 2.5 mV | 1.47 mV | ff_hot, sample 2 | extracted core | trim |
+| box drift, 0 to 110 C, both modes, 3.0 and 3.6 V (drift.ppm_per_c) | <= 50 ppm/C | 17.7 ppm/C | ff_hot, 3.6 V | extracted core | drift |
+| fast kick recovery, 0 to 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 178.9 ns | ss_cold, 5 pF | extracted core | kick_fast |
+| low-power kick recovery, 0 to 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 510.8 ns | ss_cold, 5 pF | extracted core | kick_lp |
+| phase margin, fast, 0 to 5 pF (loop.pm_fast_deg) | >= 45 deg | 66.3 deg | ff_hot, 5 pF | extracted core | loop |
+| phase margin, low power, 0 to 5 pF (loop.pm_lp_deg) | >= 45 deg | 83.7 deg | ff_hot, 5 pF | extracted core | loop |
+| supply current, fast (idd.fast_ua) | <= 700 uA | 360.7 uA | tt | extracted core | idd |
+| supply current, low power (idd.lp_ua) | <= 150 uA | 117.8 uA | tt | extracted core | idd |
+| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 4.8 us | ss_cold | extracted core | startup |
+| stretch: box drift (drift.ppm_per_c) | <= 30 ppm/C | 17.7 ppm/C | ff_hot, 3.6 V | extracted core | drift |
+| stretch: supply rejection at 100 kHz, fast (psrr.fast_100k_db) | >= 40 dB | 27.3 dB, missed | ss_cold | extracted core | psrr |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | tt | RTL and gates | logic |
+| core alone: PTAT current at 25 C (core_ptat.i_ptat_ua, signoff/core.toml) | 8 to 12 uA | 9.48 to 11.45 uA | ss_cold / ff_hot | extracted core | core_ptat |
+| core: DRC, LVS (signoff/core.toml) | 0 errors, match | 0, 492 devices match | - | drawn core | drc, lvs |
+
+Not built yet, and listed in signoff/pending: the model and its agreement
+row, the flow rows of the logic, and the circuit fault on the model.
 
 The trim bench trims each sample by bisection at 25 C in fast mode and
-3.3 V, then reads that code at 3.0, 3.3 and 3.6 V in both modes. Over its
-30 samples a corner the untrimmed VREF at code 16 has a sigma of 7.8 mV and a
-mean of -3.0 mV at tt, +3.8 mV at ss_cold and -7.3 mV at ff_hot; the chosen
-codes span 4 to 29 of 0 to 31, one code is 1.6 mV, the codes reach -25.3 and
-+22.7 mV from code 16, and the mode offset is 0.52 to 0.55 mV at tt. The drift
-bench prints the closed trim switches' share of R2's voltage: 0.35% at tt,
-code 16, against 0.1% in the plan. The loop bench gives the fast loop's
-unity-gain frequency: 3.6 MHz at ss_cold and 5.1 MHz at ff_hot, 5 pF. The
-mode bench gives the SPEED glitch (233 mV worst, ff_hot, on the return to low
+3.3 V, then reads that code at 3.0, 3.3 and 3.6 V in both modes. In the CI
+run the untrimmed VREF at code 16 has a sigma of 3.96 mV over the 30 samples
+of each corner and a mean of -0.6 mV at tt, +5.9 mV at ss_cold and -4.7 mV
+at ff_hot; the chosen codes span 9 to 24, one code is 1.73 mV, the codes
+reach -27.8 and +25.8 mV from code 16, and the mode offset is 0.48 to
+0.68 mV. The same seeds on the schematic gave a sigma of 5.36 mV (design
+review DR11: the rule that the codes cover the mean plus 4 sigma holds in the
+CI run and is marginal). The drift bench prints the closed trim switches'
+share of R2's voltage: at most 0.095% (tt). The loop bench gives the fast
+loop's unity-gain frequency: 2.4 MHz at ss_cold and 3.4 MHz at ff_hot. The
+mode bench gives the SPEED glitch (238 mV worst, ff_hot, on the return to low
 power with Cc_lp's plate dragged to VSSA), settled within 1.7 us into fast
-mode and 2.8 us back. The power-sequencing
-bench (seq) brings VREF up in low power at code 16 with VDDL at 0 V within
-4.2 us of the supply ramp (ss_cold).
+mode and 2.9 us back. The power-sequencing bench (seq) brings VREF up in low
+power at code 16 with VDDL at 0 V within 4.4 us of the supply ramp
+(ss_cold). The drawn core is 1.70e5 um2 (signoff/core.toml, area of the
+drawn cell). Crossings of process, temperature, supply and passives, run once
+outside CI, are in doc/corners.md.
 
 ## Running
 
 The project needs the sign-off command `signoff` on the PATH, ngspice, Yosys
-(with read_slang), Icarus Verilog, Python 3 with numpy, spicelib and pytest,
-and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` is its
-verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-item still failing is listed in signoff/pending.
+(with read_slang), Icarus Verilog, Magic, Netgen, KLayout with its Python
+module, Python 3 with numpy, spicelib, klayout and pytest, and the IHP SG13G2
+kit under PDK_ROOT. The last line of `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item still failing
+is listed in signoff/pending.
 
 From a fresh clone, the whole circuit at the typical corner:
 
     make main
 
-The tests (pytest, the logic benches, then `signoff run signoff/trabrok.toml`):
+The tests (pytest, the logic benches, the layout rules LU.b and wide-metal
+spacing on the drawn core, then `signoff run signoff/core.toml` and
+`signoff run signoff/trabrok.toml`):
 
     make test
 
-One bench at one corner while designing: `make bench-kick_fast CORNER=ss_cold`.
-`.ci/run` installs what CI needs and runs `make test`. On 8 cores the whole run
-took 9 minutes 20 seconds, of which the rows of `signoff run` took 529 seconds
-at three corners, with 30 mismatch samples of the trim bench at each. Times of single benches at one
-corner, from `signoff sim` runs on the same machine: top 4 to 5 minutes (logic
-pins from kit buffers, steps up to 4 ns, the kick 5.6 us after power-up), trim
-about 1 minute for 30 samples, drift and loop 10 to 20 seconds.
+`make layout` draws the core (build/layout/trabrok_core.gds) and `make
+extract` writes the netlist that the benches simulate. One bench at one
+corner while designing: `make bench-kick_fast CORNER=ss_cold`. `.ci/run`
+installs what CI needs and runs `make test`. On 8 cores the whole run took
+22 minutes 8 seconds, of which the rows of `signoff run signoff/trabrok.toml`
+took 1211 seconds and the faults 78 seconds; signoff/core.toml takes about
+30 seconds. Times of single runs at one corner in that CI run, beside the
+other benches: top 7.4 to 10 minutes (more than the 5 minutes planned: the
+drawn core's doubled array and its parasitics), kick_lp 5.4 minutes,
+kick_fast 4.1 minutes, startup 3.2 to 3.7 minutes, seq 2.2 minutes, mode 1 to
+2 minutes, idd and psrr under a minute, one trim sample about 30 seconds,
+drift and loop under 40 seconds.
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
-| ip/ | one subcircuit a block; ip/wires/ holds each block's estimated wire loads; trabrok.sp is the top cell, trabrok_analog.sp its VDDA side |
+| ip/ | one subcircuit a block; ip/wires/ holds the estimated wire loads of the blocks not drawn; trabrok.sp is the top cell, trabrok_analog.sp its VDDA side |
 | ip/trabrok_core_array.sp | the npn array, generated by scripts/core_array.py |
 | rtl/ | trabrok_ctrl.sv and its Yosys script; `make ctrl` writes build/ctrl/trabrok_ctrl.sp on the kit's stdcells |
 | benches/ | ngspice decks, one per figure group, and benches/kicker.sp; trim.py, drift.py and loop.py drive plain operating points through benches/oppoint.py |
 | meas/ | recovery time, box drift and phase margin from ngspice raw files |
-| tests/ | pytest cases for meas/, logic testbenches |
-| signoff/ | trabrok.toml, the locked limits and the pending list |
-| doc/ | design review with the review table (design_review.rst), design failures |
+| tests/ | pytest cases for meas/ and layout/rules.py, logic testbenches, planted faults (tests/faults/) |
+| layout/ | core.py and draw.py draw trabrok_core with the kit's PCells; selft.py writes the simulated netlist from Magic's extraction; rules.py measures LU.b and the wide-metal spacing; png.py renders the layout plot |
+| signoff/ | trabrok.toml (every row of the IP), core.toml (the drawn core alone), the locked limits and the pending list |
+| corners/ | crossings.toml: corners crossed for runs outside CI (doc/corners.md) |
+| doc/ | design review with the review table (design_review.rst), design failures, crossings (corners.md) |

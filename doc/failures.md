@@ -194,7 +194,7 @@ Fix: 7 of the 13 low-power fingers wait for `run`, as the fast fingers do.
 Start-up at ss_cold is 4.8 us; with all 13 waiting, VREF overshot to 1.30 V
 on the 1 us ramp at ff_hot.
 
-## Trim range short of the corner shift plus 4 sigma (open)
+## Trim range short of the corner shift plus 4 sigma (marginal)
 
 The codes must reach the corner's mean untrimmed VREF plus and minus 4 sigma
 at every corner. With Q1 = 16, Q2 = 128 the sigma was 7.75 mV: the npn pair
@@ -226,6 +226,10 @@ fast kick 142 ns, fast phase margin 60 deg. Closing the rule needs the
 48/384 pair and a fast loop that carries its load.
 One tt sample (3) stops in the settling transient's first operating point,
 with every supply at exactly 0 V; from 1 uV it solves, with the figures above.
+With the drawn core, the CI run of the same 30 seeds a corner gave a sigma of
+3.96 mV and means -0.6, +5.9 and -4.7 mV: the rule holds at every corner,
+with 4.1 mV to spare at ss_cold. The two runs draw the same seeds in another
+device order; the rule is marginal rather than met with room.
 
 ## Drawn npn array: collectors turned p+
 
