@@ -38,3 +38,33 @@ and the logic keeps its 1.6 us make-before-break order in both directions
 with READY and core_on at their rails. The shifter's largest static current
 is 8.0 nA from VDDL at ff_hot_3v0. Times of a run: lvl 15 s, lvok 3 s, ctrl
 3.6 to 4.3 minutes.
+
+## Core, second stage, start-up and decap
+
+Run on the drawn core's extraction (with the schematic's selft=0, `make
+extract`) and the schematic of the other analog blocks, commit 24e9d4c;
+benches loop (0 and 5 pF), startup (four cases, 5 pF) and kick_fast (5 pF).
+
+| crossing | pm fast / low power, 5 pF (deg) | fu fast (MHz) | start-up, worst case (us) | start-up peak of VREF (V) | fast kick, 5 pF (ns) |
+|---|---|---|---|---|---|
+| ss_hot | no figure (below) | - | 3.50 | 1.218 | 196.9 |
+| ff_cold | 64.6 / 83.5 | 3.57 | 1.91 | 1.340 | 120.9 |
+| ff_hot_3v0 | 69.6 / 84.0 | 3.25 | 2.17 | 1.234 | 137.7 |
+| ff_rwcs | 71.2 / 85.1 | 2.41 | 2.75 | 1.254 | 168.0 |
+| ss_rbcs | 65.5 / 83.3 | 3.37 | 2.73 | 1.219 | 133.0 |
+
+Limits for comparison: phase margins at least 45 deg, start-up at most 50 us,
+fast kick at most 200 ns. Every run that gave a figure meets them. Open:
+
+- ss_hot, loop bench: the plain `op` after the settled transient fails at
+  once (every node nan in the first solve, then gmin and source stepping
+  fail), at 0 and 5 pF, so the bench gives no phase margin there. The
+  transient benches at ss_hot run (start-up and kick above), and the kick
+  settles, but 196.9 ns leaves 3 ns to the limit. Listed, not mended.
+- ff_cold, start-up: VREF peaks at 1.340 V on the way up (1.218 to 1.254 V at
+  the other crossings). No row bounds the start-up overshoot; listed.
+
+Times of a run: loop 22 to 28 s, startup 2.4 to 3.2 minutes, kick_fast at
+one load 2.8 to 3.7 minutes. The first start-up run at ff_cold was stopped
+by the runner's 30-minute time-out while the run was held paused beside a CI
+run; its rerun gave the figure above.
