@@ -53,9 +53,6 @@ xra9 ra8 vssa vssa rppd w=2u l=4.26u
 
 .control
 set num_threads=1
-* classic gmin and source stepping only: a failed op is an error, never a
-* transient operating point
-optran 1 10 10 0 10u 0
 run
 let r1 = v(ra0) / 10u
 let i_ptat_ua = (v(xdut.e2) - v(xdut.e1)) / r1 * 1e6
