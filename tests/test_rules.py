@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import figure
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "layout" / "rules.py"
@@ -35,11 +36,9 @@ def rules(*args):
 
 def count(stdout, name):
     """The integer printed as 'name = N'."""
-    for line in stdout.splitlines():
-        left, sep, right = line.partition(" = ")
-        if sep and left.strip() == name:
-            return int(right)
-    raise AssertionError(f"no line {name!r} in\n{stdout}")
+    value = figure(stdout, name)
+    assert value == int(value), f"{name} = {value} is not a count"
+    return int(value)
 
 
 CASE_NAMES = [
