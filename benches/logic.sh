@@ -6,6 +6,7 @@ out=${1:-${SIGNOFF_DIR:?give an output folder}}
 pdk=${PDK_ROOT:-/opt/pdk}
 kit=$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 rtl=rtl/trabrok_ctrl.sv
+model=model/trabrok.sv
 iverilog=${IVERILOG:-iverilog}
 vvp=${VVP:-vvp}
 mkdir -p "$out"
@@ -22,7 +23,7 @@ if [[ -z ${CTRL_NETLIST:-} ]]; then
   CTRL_NETLIST=build/ctrl/trabrok_ctrl.v
 fi
 [[ -s $CTRL_NETLIST ]] || die "no gate netlist $CTRL_NETLIST"
-for f in "$rtl" "$kit/sg13g2_udp.v" "$kit/sg13g2_stdcell.v"; do
+for f in "$rtl" "$model" "$kit/sg13g2_udp.v" "$kit/sg13g2_stdcell.v"; do
   [[ -s $f ]] || die "missing $f"
 done
 command -v "$iverilog" >/dev/null || die "$iverilog not found"
@@ -68,6 +69,10 @@ for tb in tb_trabrok_ctrl tb_reset; do
   run "$tb" rtl "$rtl"
   run "$tb" gates "$CTRL_NETLIST" "$kit/sg13g2_udp.v" "$kit/sg13g2_stdcell.v"
 done
+
+# the logic driving the real-number model
+run tb_model rtl "$model" "$rtl"
+run tb_model gates "$model" "$CTRL_NETLIST" "$kit/sg13g2_udp.v" "$kit/sg13g2_stdcell.v"
 
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"

@@ -2,6 +2,7 @@ top
 * whole circuit: supplies up, reset released, speed to fast through the logic and level shifters, then a kick
 
 * fast mode holds vref within 0.1 mv of its final value from 5.3 us at every corner
+* a kick at 5.4 us recovered 4 ns slower at ss_cold
 .param tkick=5.6u
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u 0 2u {vddl})
@@ -50,7 +51,8 @@ xkick vref kick kickb vdda vssa kicker
 .include ../ip/trabrok_analog.sp
 .include kicker.sp
 * steps up to 4 ns: at 10 ns the 1 mv ringing of the recovery is lost
-.options reltol=1e-4 method=gear
+* klu; chgtol 1e-13 widens steps at clock edges, 1e-12 stalled at fclk
+.options reltol=1e-4 method=gear klu chgtol=1e-13
 .tran 4n {tkick+0.5u}
 
 .control

@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""model: fits the real-number model at the corner, runs it in Icarus, and
+compares its kick recovery with a transistor kick at the same corner.
+
+Static part, at 3.3 V in fast mode: VREF at every code at 25 C, and
+temperature sweeps at codes 0 and 31 from 0 to 110 C. The trim moves the
+PTAT gain, in which VREF is linear, so each code's slope and curvature are
+those of codes 0 and 31 weighted by its place between them at 25 C; a sweep
+at code 16 checks that (static_err_mv). Dynamic part, at the corner's supply
+and temperature, code 16, in each mode: VREF's output impedance from an .ac
+with a current injected at VREF, fitted as poles and residues. The transistor
+kick is a transient from the same operating point, and never a fit input.
+Start-up and the SPEED glitch are the model's built-in constants.
+"""
+
+import os
+import subprocess
+
+import numpy as np
+
+from oppoint import (CODES, ROOT, Conditions, PointError, Top, figure, run)
+from meas.fit import FitError, best_fit
+from meas.raw import RawError, read
+from meas.settle import SettleError, edge_time, recovery_time
+
+AC = "ac dec 40 1 1g"
+SPAN = (0.0, 110.0)
+STEP = 5.0
+TKICK = 1e-6
+AFTER = {"fast": 1.5e-6, "lp": 4e-6}
+HOLD = {"fast": 200e-9, "lp": 1e-6}
+BAND = 1.2e-3
+THRESHOLD = 1.65
+EXPECT = (1.16, 1.24)
+NEVER = 1.0
+
+
+class Bench(Top):
+    """The analog top with the kicker at VREF and a current source for the
+    output impedance; the kick fires at self.tkick."""
+
+    tkick = NEVER
+
+    def _fixed(self, c, ramp=False):
+        lines = Top._fixed(c, ramp)
+        on, off = f"{self.tkick:.9g}", f"{self.tkick + 1e-9:.9g}"
+        lines += [f"vk sk 0 pwl(0 0 {on} 0 {off} {c.supply:.6g})",
+                  "rk sk kick 50",
+                  f"vkb skb 0 pwl(0 {c.supply:.6g} {on} {c.supply:.6g} "
+                  f"{off} 0)",
+                  "rkb skb kickb 50"]
+        return lines
+
+
+def impedance(top, c, nodesets, tag):
+    """Output impedance by .ac, then the kick transient, on one operating
+    point."""
+    top.tkick = TKICK
+    control = [AC, f"write model_z_{tag}.raw v(vref)",
+               f"tran 1n {TKICK + AFTER[tag]:.6g}",
+               f"write model_kick_{tag}.raw v(vref) v(kick)"]
+    point = top.op(c, nodesets, control)
+    top.tkick = NEVER
+    return point
+
+
+def transistor_recovery(top, tag):
+    try:
+        plot = read(top.workdir / f"model_kick_{tag}.raw",
+                    ["v(vref)", "v(kick)"])
+        edge = edge_time(plot.scale, plot["v(kick)"], THRESHOLD, "rising")
+        return recovery_time(plot.scale, plot["v(vref)"], edge, BAND,
+                             hold=HOLD[tag], expect=EXPECT)
+    except (RawError, SettleError) as err:
+        raise PointError(f"transistor kick {tag}: {err}") from None
+
+
+def fitted_impedance(top, tag):
+    try:
+        plot = read(top.workdir / f"model_z_{tag}.raw", ["v(vref)"])
+        freq = np.asarray(plot.scale).real
+        fit, error = best_fit(freq, np.asarray(plot["v(vref)"]))
+    except (RawError, FitError) as err:
+        raise PointError(f"impedance {tag}: {err}") from None
+    return fit, error
+
+
+def quadratic(sweep):
+    """Slope and curvature of VREF about 25 C."""
+    temps = np.array(sorted(sweep))
+    volts = np.array([sweep[t]["vref"] for t in temps])
+    curvature, slope, _ = np.polyfit(temps - 25.0, volts, 2)
+    return slope, curvature
+
+
+def model_recovery(top, params, tag, temp):
+    """The model's own kick in Icarus; its recovery time."""
+    work = top.workdir
+    out = work / f"model_icarus_{tag}.txt"
+    out.unlink(missing_ok=True)
+    compiled = work / "model_kick.vvp"
+    if not compiled.exists():
+        done = subprocess.run(
+            ["iverilog", "-g2012", "-o", str(compiled),
+             str(ROOT / "model/trabrok.sv"),
+             str(ROOT / "benches/model_kick.sv")],
+            capture_output=True, text=True)
+        if done.returncode != 0:
+            raise PointError(f"iverilog: {done.stdout}{done.stderr}")
+    done = subprocess.run(
+        ["vvp", "-n", str(compiled), f"+trabrok_params={params}",
+         f"+fast={1 if tag == 'fast' else 0}", f"+temperature={temp:g}",
+         f"+before_ns={TKICK * 1e9:g}",
+         f"+after_ns={AFTER[tag] * 1e9:g}", f"+out={out}"],
+        capture_output=True, text=True)
+    (work / f"model_icarus_{tag}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise PointError(f"vvp {tag}: {done.stdout}{done.stderr}")
+    times, volts, kick = [], [], None
+    for line in out.read_text().splitlines():
+        fields = line.split()
+        if fields[0] == "kick":
+            kick = float(fields[1])
+        else:
+            times.append(float(fields[0]))
+            volts.append(float(fields[1]))
+    if kick is None:
+        raise PointError(f"model kick {tag}: no kick in {out.name}")
+    try:
+        return recovery_time(np.array(times), np.array(volts), kick, BAND,
+                             hold=HOLD[tag], expect=EXPECT)
+    except SettleError as err:
+        raise PointError(f"model kick {tag}: {err}") from None
+
+
+def main():
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    cload = float(os.environ.get("SIGNOFF_CLOAD", "5e-12"))
+    if not (-50 < temp < 150 and 2.5 < supply < 4.0):
+        raise PointError(f"corner temperature {temp} or supply {supply} "
+                         f"not set")
+    top = Bench("model", includes=["benches/kicker.sp"],
+                dut=["xdut vref en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 "
+                     "vdda vssa trabrok_analog",
+                     "xkick vref kick kickb vdda vssa kicker",
+                     "iinj vssa vref dc 0 ac 1"])
+
+    # dynamic part and the transistor kicks, at the corner
+    fast = Conditions(supply, 1, 16, temp, cload)
+    fast_point = impedance(top, fast, top.settle(fast), "fast")
+    low = fast.but(fast=0)
+    impedance(top, low, top.chain([low], fast, fast_point)[0], "lp")
+
+    # static part at 3.3 V, fast mode
+    at25 = fast.but(supply=3.3, temp=25.0)
+    point = top.chain([at25], fast, fast_point)[0]
+    states = [at25.but(code=code) for code in range(CODES)]
+    by_code = top.chain(states, at25, point)
+    v25 = np.array([point["vref"] for point in by_code])
+    lp = top.chain([at25.but(fast=0)], at25, by_code[16])[0]
+    ends = {code: quadratic(top.temperatures(states[code], by_code[code],
+                                             SPAN, STEP))
+            for code in (0, CODES - 1)}
+    check = top.temperatures(states[16], by_code[16], SPAN, STEP)
+    span = v25[-1] - v25[0]
+    if not span > 0:
+        raise PointError(f"VREF does not rise with the code: {span:.4g} V "
+                         f"from code 0 to 31")
+    share = (v25 - v25[0]) / span
+    (s0, k0), (s1, k1) = ends[0], ends[CODES - 1]
+    slopes = s0 + share * (s1 - s0)
+    curvatures = k0 + share * (k1 - k0)
+
+    fits = {tag: fitted_impedance(top, tag) for tag in ("fast", "lp")}
+    params = top.workdir / "model.params"
+    lines = [f"vref {code} {v25[code]:.9g} {slopes[code]:.6g} "
+             f"{curvatures[code]:.6g}" for code in range(CODES)]
+    lines.append(f"lp_offset {lp['vref'] - v25[16]:.6g}")
+    for tag, mode in (("fast", 1), ("lp", 0)):
+        fit = fits[tag][0]
+        for p, r in zip(fit.poles, fit.residues):
+            lines.append(f"pole {mode} {p.real:.9g} {p.imag:.9g} "
+                         f"{r.real:.9g} {r.imag:.9g}")
+    params.write_text("\n".join(lines) + "\n")
+
+    # model against transistors
+    model = {tag: model_recovery(top, params, tag, temp)
+             for tag in ("fast", "lp")}
+    transistors = {tag: transistor_recovery(top, tag)
+                   for tag in ("fast", "lp")}
+    errors = {tag: abs(model[tag] - transistors[tag]) / transistors[tag]
+              for tag in model}
+    static = max(abs(v25[16] + slopes[16] * (t - 25) +
+                     curvatures[16] * (t - 25) ** 2 - point["vref"])
+                 for t, point in check.items())
+
+    figure("rec_err_pct", max(errors.values()) * 100)
+    figure("t_rec_fast_ns", model["fast"] * 1e9)
+    figure("t_rec_lp_ns", model["lp"] * 1e9)
+    figure("transistor_fast_ns", transistors["fast"] * 1e9)
+    figure("transistor_lp_ns", transistors["lp"] * 1e9)
+    figure("err_fast_pct", errors["fast"] * 100)
+    figure("err_lp_pct", errors["lp"] * 100)
+    figure("fit_err_fast_pct", fits["fast"][1] * 100)
+    figure("fit_err_lp_pct", fits["lp"][1] * 100)
+    figure("poles_fast", len(fits["fast"][0].poles))
+    figure("poles_lp", len(fits["lp"][0].poles))
+    figure("static_err_mv", static * 1e3)
+    figure("runs", top.runs)
+
+
+if __name__ == "__main__":
+    run(main)

@@ -283,3 +283,21 @@ The start-up deck ran its four cases as four copies of the analog top in one
 160 us transient; with the drawn core it ran more than 20 minutes a corner.
 Fix: benches/startup.py runs each case as its own deck and ngspice process,
 for 30 us, or 160 us for the 100 us ramp: 3 minutes at tt.
+
+## Whole-circuit bench over 5 minutes a corner
+
+The top bench took 432 s at tt, 588 s at ss_cold and 423 s at ff_hot, run
+side by side on a loaded machine, against the 5 minutes of design review
+DR14. Three quarters of its 6,600 to 6,900 time points fell on the clock's
+edges, about 60 steps of 10 to 20 ps at each: the stdcells' nodes hold less
+charge than chgtol (1e-14 C by default), so with reltol 1e-4 their
+truncation error was held to 1e-18 C. Over the first 2.6 us, device
+evaluation took 60% of the time and Sparse's factorisation 28%.
+Fix: the KLU solver (factorisation from 22 to 3 s over those 2.6 us) and
+chgtol 1e-13: 4,150 to 4,380 points and 219 to 224 s a corner, with
+t_rec_fast within 0.1 ns and the step within 0.09 mV of before.
+chgtol 1e-12 stopped with "timestep too small" at fclk at 2.75 us (tt).
+trtol 14 cut the points by a further 12 to 16% but raised the Newton
+iterations per point and saved no time. A kick at 5.4 us, with VREF within
+0.03 mV of its final value, recovered in 183.7 ns instead of 179.6 ns at
+ss_cold, so the kick stays at 5.6 us.
