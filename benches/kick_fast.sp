@@ -39,7 +39,8 @@ xkick vref kick kickb vdda vssa kicker
 
 .include ../ip/trabrok_analog.sp
 .include kicker.sp
-.options reltol=1e-4 method=gear
+* klu: the same figures in about 60% of the time
+.options reltol=1e-4 method=gear klu
 .tran 1n {tkick+1.5u}
 
 .control

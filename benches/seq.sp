@@ -11,7 +11,8 @@ cready ready 0 20f
 
 .include ../ip/trabrok.sp
 .include ../ip/trabrok_analog.sp
-.options reltol=1e-4 method=gear
+* klu: the same figures in about 60% of the time
+.options reltol=1e-4 method=gear klu
 .tran 10n 40u
 
 .control

@@ -60,7 +60,7 @@ def deck(name, sources, pins, stop, header, netlist):
     lines += [f"xdut vref {pins} vssa vdda vdda vdda vdda vdda vssa "
               "trabrok_analog",
               "cl vref vssa 5p",
-              ".options reltol=1e-4 method=gear",
+              ".options reltol=1e-4 method=gear klu",
               f".tran 10n {stop:.6g}",
               ".control",
               "set num_threads=1",
