@@ -3,11 +3,10 @@
 double injection (voltage, then current), on plain operating points in fast
 and low-power mode at the corner's temperature, code 16."""
 
-import os
 import subprocess
 import sys
 
-from oppoint import ROOT, Conditions, PointError, Top, figure, run
+from oppoint import ROOT, Conditions, PointError, Top, corner, figure, run
 
 AC = "ac dec 40 1 1g"
 
@@ -19,12 +18,7 @@ def injections(tag):
 
 
 def main():
-    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    cload = float(os.environ.get("SIGNOFF_CLOAD", "5e-12"))
-    if not (-50 < temp < 150 and 2.5 < supply < 4.0):
-        raise PointError(f"corner temperature {temp} or supply {supply} "
-                         f"not set")
+    temp, supply, cload = corner()
     top = Top("loop", includes=["benches/kicker.sp", "benches/loop_open.sp"],
               dut=["vinj vfb vref dc 0 ac 1", "iinj vssa vfb dc 0 ac 0",
                    "xdut vref vfb en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 "

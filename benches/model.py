@@ -13,12 +13,12 @@ kick is a transient from the same operating point, and never a fit input.
 Start-up and the SPEED glitch are the model's built-in constants.
 """
 
-import os
 import subprocess
 
 import numpy as np
 
-from oppoint import (CODES, ROOT, Conditions, PointError, Top, figure, run)
+from oppoint import (CODES, ROOT, Conditions, PointError, Top, corner,
+                     figure, run)
 from meas.fit import FitError, best_fit
 from meas.raw import RawError, read
 from meas.settle import SettleError, edge_time, recovery_time
@@ -134,12 +134,7 @@ def model_recovery(top, params, tag, temp):
 
 
 def main():
-    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    cload = float(os.environ.get("SIGNOFF_CLOAD", "5e-12"))
-    if not (-50 < temp < 150 and 2.5 < supply < 4.0):
-        raise PointError(f"corner temperature {temp} or supply {supply} "
-                         f"not set")
+    temp, supply, cload = corner()
     top = Bench("model", includes=["benches/kicker.sp"],
                 dut=["xdut vref en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 "
                      "vdda vssa trabrok_analog",

@@ -367,6 +367,18 @@ class Top:
                              f"carries {emitter:.3f} V)")
 
 
+def corner():
+    """Temperature, supply and VREF load of the corner that signoff runs;
+    5 pF where the row sets no load."""
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    cload = float(os.environ.get("SIGNOFF_CLOAD", "5e-12"))
+    if not (-50 < temp < 150 and 2.5 < supply < 4.0):
+        raise PointError(f"corner temperature {temp} or supply {supply} "
+                         f"not set")
+    return temp, supply, cload
+
+
 def moved(solution, supply, to):
     """A solution's nodesets for another supply."""
     return {node: volts + (to - supply if node in SUPPLY_NETS else 0.0)

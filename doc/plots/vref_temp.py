@@ -25,7 +25,7 @@ def main(sweep, png):
     for line in Path(sweep).read_text().splitlines():
         code, celsius, volts = line.split()
         curves.setdefault(int(code), []).append((float(celsius), float(volts)))
-    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
+    fig, ax = plt.subplots(figsize=(5.8, 3.4), dpi=100)
     for code in CODES:
         temps, volts = zip(*curves[code])
         ax.plot(temps, [v * 1e3 for v in volts], lw=1, label=f"code {code}")
@@ -34,7 +34,7 @@ def main(sweep, png):
     ax.set_ylabel("VREF (mV)", fontsize=8)
     ax.tick_params(labelsize=7)
     ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7, ncol=2)
+    ax.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
     ax.set_title("model fitted at tt, fast mode, 3.3 V (make model-sweep)",
                  fontsize=9)
     fig.tight_layout()

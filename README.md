@@ -30,7 +30,7 @@ SystemVerilog synthesised to the kit's stdcells.
 
 ## Results
 
-Figures from the CI run of commit 586faf6 (`.ci/run` on a clean clone, empty
+Figures from the CI run of commit 5072742 (`.ci/run` on a clean clone, empty
 HOME): `signoff run signoff/trabrok.toml` at tt (3.3 V, 27 C), ss_cold
 (3.0 V, 0 C) and ff_hot (3.6 V, 110 C). The view is the drawn core's
 extraction (Magic, capacitance only, with the schematic's selft=0 on the npn
@@ -38,7 +38,8 @@ array) together with the schematic of the second stage, start-up, decap,
 level shifters and the logic's gate netlist; signoff prints these rows as met
 "on the schematic" since those blocks are not drawn. The value is the worst
 over corners, supplies, loads and mismatch samples; the corner column says
-where it fell.
+where it fell. Both configurations end in SIGNOFF PASS, and signoff/pending
+is empty.
 
 | figure | limit | value | corner | view | run |
 |---|---|---|---|---|---|
@@ -52,17 +53,26 @@ where it fell.
 | supply current, fast (idd.fast_ua) | <= 700 uA | 360.7 uA | tt | extracted core | idd |
 | supply current, low power (idd.lp_ua) | <= 150 uA | 117.8 uA | tt | extracted core | idd |
 | start-up, worst of four cases (startup.t_start_us) | <= 50 us | 4.8 us | ss_cold | extracted core | startup |
+| model against transistors, kick recovery, both modes (model.rec_err_pct) | <= 25% | 2.8% | ss_cold, fast | model and extracted core | model |
+| the model's own fast kick recovery (model.t_rec_fast_ns) | <= 200 ns | 173.9 ns (tt 147.7 ns) | ss_cold | model | model |
 | stretch: box drift (drift.ppm_per_c) | <= 30 ppm/C | 17.7 ppm/C | ff_hot, 3.6 V | extracted core | drift |
 | stretch: supply rejection at 100 kHz, fast (psrr.fast_100k_db) | >= 40 dB | 27.3 dB, missed | ss_cold | extracted core | psrr |
-| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | tt | RTL and gates | logic |
+| SPEED glitch on the return to low power (mode.glitch_lp_mv) | <= 400 mV | 238 mV | ff_hot | extracted core | mode |
+| VREF settled after SPEED to fast / to low power (mode.t_to_fast_us, t_to_lp_us) | <= 10 us | 1.73 / 2.86 us | tt / ss_cold | extracted core | mode |
+| VREF with VDDL absent: settled, code 16, low power (seq) | <= 50 us | 4.37 us | ss_cold | extracted core | seq |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | tt | RTL and gates, with the model | logic |
 | core alone: PTAT current at 25 C (core_ptat.i_ptat_ua, signoff/core.toml) | 8 to 12 uA | 9.48 to 11.45 uA | ss_cold / ff_hot | extracted core | core_ptat |
 | core: DRC, LVS (signoff/core.toml) | 0 errors, match | 0, 492 devices match | - | drawn core | drc, lvs |
 | logic through the stock OpenROAD flow: setup / hold slack, slow and fast, 5% derate | >= 0 / >= 0 ns | 10.03 / 0.19 ns | slow / fast | routed gates | flow |
 | logic through the stock OpenROAD flow: routing and DRC violations | 0 | 0 | - | routed gates | flow |
+| planted faults caught (signoff faults) | 4 of 4 | 4 of 4 | as aimed | as aimed | faults |
 
-Figures of the flow from the CI run of commit 24e9d4c, whose other figures
-equal those above. Not built yet, and listed in signoff/pending: the model
-and its agreement row, and the circuit fault on the model.
+The faults are plate_holder_never_on (fails mode_glitch_lp),
+miller_cap_quarter (the model refitted on the faulted circuit predicts
+1131 ns at tt, so model_fast fails), en_sync_resets_low (fails the logic
+bench) and trim_riser_on_next_track (a layout slip that LVS catches, in
+signoff/core.toml). The model, its fit and its long runs are described in
+doc/model.md, the IP for its users in doc/datasheet.md.
 
 The trim bench trims each sample by bisection at 25 C in fast mode and
 3.3 V, then reads that code at 3.0, 3.3 and 3.6 V in both modes. In the CI
@@ -75,22 +85,19 @@ review DR11: the rule that the codes cover the mean plus 4 sigma holds in the
 CI run and is marginal). The drift bench prints the closed trim switches'
 share of R2's voltage: at most 0.095% (tt). The loop bench gives the fast
 loop's unity-gain frequency: 2.4 MHz at ss_cold and 3.4 MHz at ff_hot. The
-mode bench gives the SPEED glitch (238 mV worst, ff_hot, on the return to low
-power with Cc_lp's plate dragged to VSSA), settled within 1.7 us into fast
-mode and 2.9 us back. The power-sequencing bench (seq) brings VREF up in low
-power at code 16 with VDDL at 0 V within 4.4 us of the supply ramp
-(ss_cold). The drawn core is 1.70e5 um2 (signoff/core.toml, area of the
-drawn cell). Crossings of process, temperature, supply and passives, run once
-outside CI, are in doc/corners.md.
+drawn core is 1.70e5 um2 (signoff/core.toml, area of the drawn cell).
+Crossings of process, temperature, supply and passives, run once outside CI,
+are in doc/corners.md.
 
 ## Running
 
 The project needs the sign-off command `signoff` on the PATH, ngspice, Yosys
 (with read_slang), Icarus Verilog, Magic, Netgen, KLayout with its Python
-module, Python 3 with numpy, spicelib, klayout and pytest, and the IHP SG13G2
-kit under PDK_ROOT. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item still failing
-is listed in signoff/pending.
+module, OpenROAD with the stock flow in FLOW_HOME, Python 3 with numpy,
+spicelib, klayout and pytest, and the IHP SG13G2 kit under PDK_ROOT. The last
+line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every item still failing is listed in
+signoff/pending.
 
 From a fresh clone, the whole circuit at the typical corner:
 
@@ -104,19 +111,22 @@ spacing on the drawn core, then `signoff run signoff/core.toml` and
 
 `make layout` draws the core (build/layout/trabrok_core.gds) and `make
 extract` writes the netlist that the benches simulate. One bench at one
-corner while designing: `make bench-kick_fast CORNER=ss_cold`. `.ci/run`
-installs what CI needs and runs `make test`. On 8 cores the whole run took
-22 minutes 8 seconds on commit 586faf6, of which the rows of `signoff run
-signoff/trabrok.toml` took 1211 seconds and the faults 78 seconds; on commit
-24e9d4c, which adds the flow bench (40 seconds alone), it took 31 minutes
-5 seconds (rows 1724 seconds, faults 98 seconds), with single benches about
-1.5 times slower than in the first run, over the 30 minutes aimed at.
-signoff/core.toml takes about 30 seconds. Times of single runs at one corner in that CI run, beside the
-other benches: top 7.4 to 10 minutes (more than the 5 minutes planned: the
-drawn core's doubled array and its parasitics), kick_lp 5.4 minutes,
-kick_fast 4.1 minutes, startup 3.2 to 3.7 minutes, seq 2.2 minutes, mode 1 to
-2 minutes, idd and psrr under a minute, one trim sample about 30 seconds,
-drift and loop under 40 seconds.
+corner while designing: `make bench-kick_fast CORNER=ss_cold`. The model's
+long runs, outside CI: `make model-fit` (the model bench at MODEL_CORNER,
+tt by default), then `make model-sweep` and `make model-train`
+(doc/model.md). `.ci/run` installs what CI needs and runs `make test`.
+
+On 8 cores the whole `.ci/run` took 19 minutes 47 seconds on commit 5072742
+(rows of `signoff run signoff/trabrok.toml` 938 seconds, its four faults'
+runs 166 seconds, signoff/core.toml about 30 seconds). Earlier runs: 22
+minutes 8 seconds on 586faf6 and 31 minutes 5 seconds on 24e9d4c, before the
+transient benches moved to the KLU solver. Times of single runs in the CI run
+of 5072742, beside the other benches: top 231 to 240 seconds a corner,
+model 175 seconds a corner, kick_lp 159 to 192 seconds and kick_fast 146 to
+156 seconds a corner and load, startup 121 to 127 seconds, seq 94 to 101
+seconds, idd 81 seconds, drift about 60 seconds, logic 56 seconds, flow 59
+seconds, psrr 45 to 58 seconds, mode 39 to 45 seconds, loop 29 to 41
+seconds, one trim sample 22 to 56 seconds.
 
 ## Layout of the project
 
@@ -126,10 +136,11 @@ drift and loop under 40 seconds.
 | ip/trabrok_core_array.sp | the npn array, generated by scripts/core_array.py |
 | rtl/ | trabrok_ctrl.sv and its Yosys script; `make ctrl` writes build/ctrl/trabrok_ctrl.sp on the kit's stdcells |
 | flow/ | trabrok_ctrl's configuration of the stock OpenROAD flow and run.py, its command bench (`make flow`) |
-| benches/ | ngspice decks, one per figure group, and benches/kicker.sp; trim.py, drift.py and loop.py drive plain operating points through benches/oppoint.py |
-| meas/ | recovery time, box drift and phase margin from ngspice raw files |
+| benches/ | ngspice decks, one per figure group, and benches/kicker.sp; trim.py, drift.py, loop.py and model.py drive plain operating points through benches/oppoint.py; model_*.sv are the model's Icarus benches and model_runs.py its long runs |
+| meas/ | recovery time, box drift, phase margin and the rational fit of the model's impedance, from ngspice raw files |
+| model/ | trabrok.sv, the real-number model (doc/model.md) |
 | tests/ | pytest cases for meas/ and layout/rules.py, logic testbenches, planted faults (tests/faults/) |
 | layout/ | core.py and draw.py draw trabrok_core with the kit's PCells; selft.py writes the simulated netlist from Magic's extraction; rules.py measures LU.b and the wide-metal spacing; png.py renders the layout plot |
 | signoff/ | trabrok.toml (every row of the IP), core.toml (the drawn core alone), the locked limits and the pending list |
 | corners/ | crossings.toml: corners crossed for runs outside CI (doc/corners.md) |
-| doc/ | design review with the review table (design_review.rst), design failures, crossings (corners.md) |
+| doc/ | datasheet, model, design review with the review table (design_review.rst), design failures, crossings (corners.md), plots and their scripts (doc/plots/) |

@@ -11,8 +11,8 @@ Every figure below names its run and view. "Extracted core" means the drawn
 trabrok_core as Magic extracts it (capacitance only) with the schematic of
 the second stage, start-up, decap, level shifters and the logic's gate
 netlist; signoff prints such rows as met "on the schematic", since those
-blocks are not drawn. The real-number model is not built yet, so no figure
-here comes from it.
+blocks are not drawn. "Model" means the real-number model of doc/model.md,
+fitted by the model bench at the corner named.
 
 ## Pins
 
@@ -37,10 +37,12 @@ here comes from it.
   steps): on the way to fast mode the fast sink comes on before the small
   Miller capacitor takes over; on the way back the low-power capacitor's free
   plate, held at a replica of the first stage's output while it is out, is
-  switched in before the fast sink goes off. The glitch on VREF is at most
-  238 mV on the return to low power after the plate was dragged to VSSA
-  (ff_hot), and VREF is back within 1.2 mV in 1.7 us into fast mode and
-  2.9 us back (mode bench, CI run of 586faf6, extracted core).
+  switched in before the fast sink goes off. VREF dips by 188 to 282 mV on
+  the way into fast mode and rises by 157 to 238 mV on the way back, after
+  the plate was dragged to VSSA (213 and 179 mV at tt, the largest at
+  ff_hot); it is back within 1.2 mV in 1.72 to 1.73 us into fast mode and
+  2.57 to 2.86 us back (mode bench, CI run of 5072742, extracted core). A
+  load that samples VREF should wait that long after a change of SPEED.
 - READY rises 512 clocks after the core is switched on (51 us at 10 MHz).
 
 ## Typical application
@@ -53,10 +55,11 @@ busy, low power while the die idles.
 
 ## Results
 
-CI runs of commits 586faf6 and 24e9d4c (`signoff run signoff/trabrok.toml`;
-both gave the same figures), extracted core, worst over tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C) and ff_hot (3.6 V,
-110 C), the row's supplies and loads, and 30 mismatch samples where the row
-has them.
+CI run of commit 5072742 (`signoff run signoff/trabrok.toml`; the figures
+that earlier runs share with it are the same), worst over tt (3.3 V, 27 C),
+ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 110 C), the row's supplies and
+loads, and 30 mismatch samples where the row has them. Every row is met
+except the stretch row on supply rejection.
 
 | figure | limit | value | corner | view | run |
 |---|---|---|---|---|---|
@@ -72,16 +75,22 @@ has them.
 | start-up, four cases | <= 50 us | 4.8 us | ss_cold | extracted core | startup |
 | supply rejection at 100 kHz, fast (stretch) | >= 40 dB | 27.3 dB, missed | ss_cold | extracted core | psrr |
 | drift (stretch) | <= 30 ppm/C | 17.7 ppm/C | ff_hot, 3.6 V | extracted core | drift |
-| logic setup / hold slack, slow and fast, 5% derate | >= 0 ns | 10.03 / 0.19 ns | slow / fast | routed gates | flow (CI run of 24e9d4c) |
-| routing and DRC violations of the logic | 0 | 0 | - | routed gates | flow (CI run of 24e9d4c) |
-| model against transistors, kick recovery | <= 25% | not built | - | model | model |
+| logic setup / hold slack, slow and fast, 5% derate | >= 0 ns | 10.03 / 0.19 ns | slow / fast | routed gates | flow |
+| routing and DRC violations of the logic | 0 | 0 | - | routed gates | flow |
+| model against transistors, kick recovery, both modes | <= 25% | 2.8% | ss_cold, fast | model and extracted core | model |
+| fast kick recovery predicted by the model | <= 200 ns | 173.9 ns (tt 147.7 ns) | ss_cold, 5 pF | model | model |
 
 ![kick recovery](kick.png)
 
 VREF after the 1.2 pC kick with 5 pF of load, at tt and ss_cold (kick_fast
-and kick_lp runs of the CI run of 24e9d4c, extracted core; plotted by
+and kick_lp runs of the CI run of 5072742, extracted core; plotted by
 doc/plots/kick.py from the runs' raw files). The grey band is the 1.2 mV of
 the recovery rows.
+
+Kicks that come close together add up. In the model fitted at tt, a train
+of 1,000 kicks still recovers before each next kick at one kick every
+150 ns in fast mode and every 470 ns in low power (`make model-train`,
+doc/model.md); shorter periods leave VREF outside the band.
 
 ## Trim
 
@@ -94,6 +103,22 @@ ratio 1 + Ra/Rb = 1.150 were set from the base voltage of zero temperature
 coefficient at tt (1.0439 V), where code 16 gives 1.1996 V. The same code
 then serves both modes (mode offset 0.48 to 0.68 mV) and the whole supply
 range (trim bench, CI run, extracted core).
+
+What one trim fixes: the value at 25 C to within half a code (0.87 mV), and
+with it the slope, because a code away from the right one leaves a slope of
+about 6 uV/C a code. In the model fitted at tt, code 16 drifts by 5.5 ppm/C
+over 0 to 110 C, codes 9 and 24 (the ends of the range that the trim bench
+chose over 90 samples) by 38.8 and 38.0 ppm/C, and codes 0 and 31 by 86.0
+and 72.1 ppm/C (`make model-sweep`). The curvature that remains at the right
+code, about -0.19 uV/C^2, is the Brokaw cell's own; its correction is not
+part of this IP.
+
+![VREF over temperature](vref_temp.png)
+
+VREF of the model fitted at tt over 0 to 110 C at five codes, fast mode,
+3.3 V (`make model-sweep`, plotted by doc/plots/vref_temp.py). On the
+transistors, the drift bench measures the trimmed code of each corner at
+9.1 to 17.7 ppm/C (CI run of 5072742, extracted core).
 
 Untrimmed spread at code 16 (30 mismatch samples a corner, CI run, extracted
 core): sigma 3.96 mV; mean -0.6 mV at tt, +5.9 mV at ss_cold and -4.7 mV at
@@ -117,6 +142,12 @@ marginal (design failures).
   2.4 to 3.4 MHz), low power 83.7 to 86.5 deg (loop bench, double injection
   on a plain operating point).
 
+![loop gain](loop.png)
+
+Loop gain in both modes with 5 pF at tt and ss_cold (loop runs of the CI run
+of 5072742, extracted core; plotted by doc/plots/loop.py). The break is
+between VREF and the core's divider.
+
 ## Area
 
 The drawn core, trabrok_core, is 1.70e5 um2 (signoff/core.toml, drawn
@@ -131,7 +162,12 @@ um2, and the logic (85 cells in the stock flow) a die of 110 um by 110 um (flow 
 The layout plot is made by layout/png.py from the GDS that layout/core.py
 draws (`make layout-png`).
 
-## Not in this datasheet yet
+## Model
 
-VREF over temperature at a few codes and the loop gain plot, and every
-figure of the real-number model, come with the model.
+model/trabrok.sv is a real-number model for system benches in Icarus
+Verilog, with inputs EN, SPEED, TRIM[4:0] and temperature and a real VREF.
+It gives VREF(code, T) as a quadratic about 25 C for each code, a kick's
+recovery from VREF's output impedance fitted in each mode, and the start-up
+and SPEED glitch as constants. Its kick recovery agrees with the transistors
+within 2.8% at tt and ss_cold (CI run of 5072742). doc/model.md gives its
+equations, parameters and limits.

@@ -1,0 +1,154 @@
+# Real-number model
+
+model/trabrok.sv is a SystemVerilog model of the reference for Icarus
+Verilog. Its inputs are EN, SPEED, TRIM[4:0] and the die temperature (a
+real, in C); its output is VREF as a real. It is built for the integrator's
+system benches, for the 32-code trim sweep over temperature and for long
+kick trains, which the transistor benches cannot run in CI.
+
+## Equations
+
+With the core on and settled,
+
+    VREF = V25[code] + S[code] (T - 25) + K[code] (T - 25)^2 + (SPEED ? 0 : offset_lp)
+
+A charge Q drawn from VREF at once (task `kick(Q)`) adds -Q z(t), where z(t)
+is the impulse response of VREF's closed-loop output impedance in the mode
+of the kick:
+
+    Z(s) = d + sum_i r_i / (s - p_i)
+
+Each pole is one state that decays by exp(p_i STEP_NS) at every step of the
+model (1 ns); a complex pole stands for its conjugate pair. The direct term
+d acts only during the charge transfer and is left out. While nothing moves
+(every state below 1 nV, start-up and glitch done) the model waits for an
+input or a kick instead of stepping.
+
+Start-up is first order: after EN rises, VREF is within 1.2 mV of its final
+value start_ns later. A change of SPEED adds a step of glitch_v[new mode]
+that decays into 1.2 mV within glitch_ns[new mode]. EN low gives 0 V; an
+unknown EN, SPEED or TRIM gives NaN.
+
+## Parameters
+
+The model bench (benches/model.py, bench `model` of signoff/trabrok.toml;
+`make model-fit`) fits them at its corner and writes them to model.params in
+its run folder, which the model reads with `+trabrok_params=FILE`:
+
+| key | values | from |
+|---|---|---|
+| vref | code, V25 (V), S (V/C), K (V/C^2) | plain operating points at 3.3 V, fast mode: every code at 25 C, and dc temperature sweeps of codes 0 and 31 from 0 to 110 C |
+| lp_offset | V | code 16 at 25 C in low-power mode |
+| pole | mode (1 fast, 0 low power), Re p, Im p (1/s), Re r, Im r (ohm/s) | .ac of VREF's output impedance, 1 Hz to 1 GHz, with a current injected at VREF, code 16, at the corner's supply and temperature, 5 pF and the kicker's idle load |
+| start | ns | built in |
+| glitch | mode, V, ns | built in |
+
+The trim moves the PTAT gain, in which VREF is linear, so each code's S and
+K are those of codes 0 and 31 weighted by the code's place between them at
+25 C. A temperature sweep of code 16 checks this; its largest error
+(static_err_mv) is 0.13 mV at tt and ss_cold. The impedance is fitted by
+vector fitting (meas/fit.py), at the lowest even order from 4 up whose worst
+relative error is within 2%; at tt and ss_cold order 4 gives 0.7% in fast
+mode and 0.1% in low power, with one real pole, one complex pair and one
+further real pole in each mode.
+
+Without a parameter file the model uses its built-in set: the fit at tt
+(bench `model`, CI run of commit 5072742, extracted core with the schematic
+second stage), written as V25, S and K linear in the code, and the start-up
+and glitch constants of the startup and
+mode benches at tt (CI run of commit 9f17221, same view): start_ns 2640 (EN
+with the supply up, low power, the slower case), glitch -213 mV settling in
+1730 ns into fast mode and +178 mV in 2670 ns back to low power. The
+start-up and glitch constants are not refitted at other corners.
+
+## Agreement with the transistors
+
+The bench compares the model's kick with a transistor kick at its corner:
+the same analog top and kicker as the kick_fast and kick_lp benches, a 1 pF
+cap_cmim at 0 V joined to VREF through the transmission gate, 5 pF load,
+code 16, run as a transient from the same operating point as the .ac. That
+transient is never a fit input. Both recoveries are read by meas.settle with
+the kick rows' band (1.2 mV) and hold (200 ns fast, 1 us low power).
+
+Figures from the CI run of commit 5072742 (`.ci/run` on a clean clone,
+bench `model`), extracted core with the schematic second stage, 5 pF:
+
+| corner | mode | model | transistors | error |
+|---|---|---|---|---|
+| tt | fast | 147.7 ns | 149.6 ns | 1.2% |
+| tt | low power | 441.4 ns | 431.7 ns | 2.3% |
+| ss_cold | fast | 173.9 ns | 178.9 ns | 2.8% |
+| ss_cold | low power | 503.0 ns | 510.8 ns | 1.5% |
+
+The transistor figures equal those of the kick_fast and kick_lp rows at the
+same corner and load, which start from a power-up transient instead of an
+operating point. The worst error, 2.8%, is the model_agreement figure.
+
+model_agreement holds the worst of both modes to 25% at tt and ss_cold;
+model_fast holds the model's own fast recovery to 200 ns at the same
+corners.
+
+## Fault on the model
+
+tests/faults/miller_cap_quarter.patch draws the fast Miller capacitor xcc at
+half its side, a quarter of its area (0.27 pF instead of 1.09 pF). The
+fault's run refits the model on the faulted circuit, and model_fast must
+fail.
+
+Figures from the fault's run in the CI run of commit 5072742 (model bench on
+the patched copy):
+
+| corner | model fast | transistors fast | model low power | transistors low power | model_fast |
+|---|---|---|---|---|---|
+| tt, as drawn | 147.7 ns | 149.6 ns | 441.4 ns | 431.7 ns | met |
+| tt, fault | 1131.1 ns | 1153.1 ns | 404.4 ns | 397.1 ns | fails |
+| ss_cold, as drawn | 173.9 ns | 178.9 ns | 503.0 ns | 510.8 ns | met |
+| ss_cold, fault | 800.6 ns | 894.6 ns | 465.4 ns | 471.4 ns | fails |
+
+The refitted model still follows the faulted transistors (1.9% at tt and
+10.5% at ss_cold), so the fault shows in the model's own figure and not only
+as a disagreement.
+
+## Long runs
+
+`make model-fit` runs the model bench at MODEL_CORNER (tt by default);
+`make model-sweep` and `make model-train` then run the model in Icarus from
+that fit. These runs are outside CI. The figures below come from the model
+of commit 533b1b8 with the parameters fitted at tt by `make model-fit`
+(extracted core with the schematic second stage), the same parameters as in
+the CI run of commit 5072742.
+
+Trim sweep, every code from 0 to 110 C in fast mode at 3.3 V
+(benches/model_sweep.sv, build/model/tt/sweep.txt): one code moves VREF by
+1.73 mV, from 1.17176 V at code 0 to 1.22546 V at code 31 at 25 C. The box
+drift over 0 to 110 C falls from 86.0 ppm/C at code 0 to 5.5 ppm/C at code
+16 and rises again to 72.1 ppm/C at code 31; codes 9 to 24, the range that
+the trim bench chose over 90 mismatch samples, stay within 38.8 ppm/C, so
+the slope is nulled where the value is trimmed, as the trim's PTAT gain
+intends.
+
+![VREF of the model over temperature](vref_temp.png)
+
+Kick trains (benches/model_train.sv, 1,000 kicks of 1 pF times VREF at
+code 16, 27 C; the period is found by bisection to 5 ns): a train recovers
+when every kick is back within 1.2 mV of the static value before the next
+one comes.
+
+| mode | lone kick | shortest period that recovers | worst recovery in the train | VREF offset at the end | next period tried |
+|---|---|---|---|---|---|
+| fast | 146.5 ns | 150 ns | 148.5 ns | +1.10 mV | 146.5 ns: all 1,000 late |
+| low power | 439.5 ns | 470 ns | 464.5 ns | +1.17 mV | 465 ns: 998 late |
+
+At the shortest period VREF sits 1.1 to 1.2 mV above its static value when
+the next kick comes: the recovery's overshoot does not die out between kicks.
+The lowest VREF over each train is 1.1557 V in fast mode and 1.1546 V in low
+power. The model is linear, so it does not show the second stage's slewing
+that a faster train would bring.
+
+## What the model leaves out
+
+Supply dependence (tens of microvolts over 3.0 to 3.6 V in the trim bench),
+noise, the make-before-break steps of SPEED inside the logic (the model
+takes its SPEED from bias_fast), a second glitch that comes before the first
+has decayed (it replaces the first), and a trim change while the core is on,
+which the model applies at once. TRIM is a static pin of the IP.
