@@ -23,5 +23,5 @@ EXTRACTED_SIM := build/extracted/trabrok_core_selft0.spice
 extract: $(EXTRACTED_SIM)
 
 $(EXTRACTED_SIM): $(LAYOUT_GDS) layout/selft.py ip/trabrok_core.sp ip/trabrok_core_array.sp signoff/core.toml
-	signoff extract signoff/core.toml trabrok_core
-	python3 layout/selft.py $(EXTRACTED) $@
+	$(SIGNOFF) extract signoff/core.toml trabrok_core
+	$(PYTHON) layout/selft.py $(EXTRACTED) $@
