@@ -27,7 +27,7 @@ module model_kick;
     if (fd == 0) $fatal(1, "model_kick: cannot write %s", out);
 
     #(1.0 + dut.STEP_NS / 2) en = 1'b1;
-    #(3 * dut.start_ns);
+    #(3 * $ceil(dut.start_ns));
     repeat ($rtoi(before_ns / dut.STEP_NS)) begin
       $fdisplay(fd, "%.6e %.9e", $realtime * 1e-9, vref);
       #(dut.STEP_NS);
@@ -36,8 +36,7 @@ module model_kick;
     charge = 1e-12 * vref;
     dut.kick(charge);
     $fdisplay(fd, "kick %.6e %.6e", $realtime * 1e-9, charge);
-    // samples half a step off the model's steps, which start at the kick
-    #(dut.STEP_NS / 2);
+    // the kick and the samples lie half a step off the model's grid
     repeat ($rtoi(after_ns / dut.STEP_NS)) begin
       $fdisplay(fd, "%.6e %.9e", $realtime * 1e-9, vref);
       #(dut.STEP_NS);

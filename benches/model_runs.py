@@ -11,6 +11,7 @@ the next one comes.
 """
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -75,7 +76,7 @@ def train(params, out_dir, fast):
 
     # a lone kick's recovery bounds the period from below
     single = run(20000.0 if not fast else 5000.0, kicks=1)
-    low = float(single["worst_recovery_ns"])
+    low = math.floor(float(single["worst_recovery_ns"]))
     high = 2 * low
     while int(run(high)["late"]) != 0:
         low, high = high, 2 * high

@@ -19,7 +19,7 @@ module model_sweep;
     if (fd == 0) $fatal(1, "model_sweep: cannot write %s", out);
 
     #(1.0 + dut.STEP_NS / 2) en = 1'b1;
-    #(3 * dut.start_ns);
+    #(3 * $ceil(dut.start_ns));
     for (int code = 0; code < 32; code++)
       for (int celsius = 0; celsius <= 110; celsius += 5) begin
         trim        = code[4:0];

@@ -24,7 +24,7 @@ module model_train;
     speed = fast != 0;
 
     #(1.0 + dut.STEP_NS / 2) en = 1'b1;
-    #(3 * dut.start_ns);
+    #(3 * $ceil(dut.start_ns));
     target = dut.static_vref(trim, temperature, speed);
     worst  = 0.0;
     lowest = vref;
@@ -33,15 +33,14 @@ module model_train;
       kicked_at = $realtime;
       last_out  = kicked_at;
       dut.kick(1e-12 * vref);
-      // samples half a step off the model's steps, which start at the kick
+      // the kicks and the samples lie half a step off the model's grid
       repeat ($rtoi(period_ns / dut.STEP_NS)) begin
-        #(dut.STEP_NS / 2);
+        #(dut.STEP_NS);
         if (vref < lowest) lowest = vref;
         if (vref > target + 1.2e-3 || vref < target - 1.2e-3)
           last_out = $realtime;
-        #(dut.STEP_NS / 2);
       end
-      if (last_out > $realtime - dut.STEP_NS) late++;
+      if (last_out >= $realtime) late++;
       else if (last_out - kicked_at > worst) worst = last_out - kicked_at;
     end
     $display("model_train: period_ns = %.1f", period_ns);

@@ -259,9 +259,10 @@ module trabrok #(
     speed_seen   = speed;
     vref         = 0.0;
     forever begin
-      // step while anything moves; otherwise wait for an input or a kick
+      // step on a fixed grid of STEP_NS while anything moves; otherwise
+      // wait for an input or a kick
       if (busy()) begin
-        #(STEP_NS);
+        #(STEP_NS - ($realtime - STEP_NS * $floor($realtime / STEP_NS)));
         settle_step();
       end else begin
         @(en or speed or trim or kicks or heated);
