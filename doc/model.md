@@ -19,7 +19,9 @@ of the kick:
     Z(s) = d + sum_i r_i / (s - p_i)
 
 Each pole is one state that decays by exp(p_i STEP_NS) at every step of the
-model (1 ns); a complex pole stands for its conjugate pair. The direct term
+model, on a fixed grid of 1 ns; a complex pole stands for its conjugate
+pair. A bench that samples VREF should do so off that grid, as the model's
+own benches do, half a step from it. The direct term
 d acts only during the charge transfer and is left out. While nothing moves
 (every state below 1 nV, start-up and glitch done) the model waits for an
 input or a kick instead of stepping.
@@ -114,7 +116,7 @@ as a disagreement.
 `make model-fit` runs the model bench at MODEL_CORNER (tt by default);
 `make model-sweep` and `make model-train` then run the model in Icarus from
 that fit. These runs are outside CI. The figures below come from the model
-of commit 533b1b8 with the parameters fitted at tt by `make model-fit`
+of commit ed53d5a with the parameters fitted at tt by `make model-fit`
 (extracted core with the schematic second stage), the same parameters as in
 the CI run of commit 5072742.
 
@@ -136,8 +138,8 @@ one comes.
 
 | mode | lone kick | shortest period that recovers | worst recovery in the train | VREF offset at the end | next period tried |
 |---|---|---|---|---|---|
-| fast | 146.5 ns | 150 ns | 148.5 ns | +1.10 mV | 146.5 ns: all 1,000 late |
-| low power | 439.5 ns | 470 ns | 464.5 ns | +1.17 mV | 465 ns: 998 late |
+| fast | 147.0 ns | 150 ns | 148.0 ns | +1.10 mV | 147 ns: all 1,000 late |
+| low power | 440.0 ns | 470 ns | 464.0 ns | +1.17 mV | 465 ns: 997 late |
 
 At the shortest period VREF sits 1.1 to 1.2 mV above its static value when
 the next kick comes: the recovery's overshoot does not die out between kicks.
