@@ -30,7 +30,7 @@ SystemVerilog synthesised to the kit's stdcells.
 
 ## Results
 
-Figures from the CI run of commit 5072742 (`.ci/run` on a clean clone, empty
+Figures from the CI run of commit da04669 (`.ci/run` on a clean clone, empty
 HOME): `signoff run signoff/trabrok.toml` at tt (3.3 V, 27 C), ss_cold
 (3.0 V, 0 C) and ff_hot (3.6 V, 110 C). The view is the drawn core's
 extraction (Magic, capacitance only, with the schematic's selft=0 on the npn
@@ -53,8 +53,8 @@ is empty.
 | supply current, fast (idd.fast_ua) | <= 700 uA | 360.7 uA | tt | extracted core | idd |
 | supply current, low power (idd.lp_ua) | <= 150 uA | 117.8 uA | tt | extracted core | idd |
 | start-up, worst of four cases (startup.t_start_us) | <= 50 us | 4.8 us | ss_cold | extracted core | startup |
-| model against transistors, kick recovery, both modes (model.rec_err_pct) | <= 25% | 2.8% | ss_cold, fast | model and extracted core | model |
-| the model's own fast kick recovery (model.t_rec_fast_ns) | <= 200 ns | 173.9 ns (tt 147.7 ns) | ss_cold | model | model |
+| model against transistors, kick recovery, both modes (model.rec_err_pct) | <= 25% | 3.0% | ss_cold, fast | model and extracted core | model |
+| the model's own fast kick recovery (model.t_rec_fast_ns) | <= 200 ns | 173.4 ns (tt 147.2 ns) | ss_cold | model | model |
 | stretch: box drift (drift.ppm_per_c) | <= 30 ppm/C | 17.7 ppm/C | ff_hot, 3.6 V | extracted core | drift |
 | stretch: supply rejection at 100 kHz, fast (psrr.fast_100k_db) | >= 40 dB | 27.3 dB, missed | ss_cold | extracted core | psrr |
 | SPEED glitch on the return to low power (mode.glitch_lp_mv) | <= 400 mV | 238 mV | ff_hot | extracted core | mode |

@@ -55,7 +55,7 @@ busy, low power while the die idles.
 
 ## Results
 
-CI run of commit 5072742 (`signoff run signoff/trabrok.toml`; the figures
+CI run of commit da04669 (`signoff run signoff/trabrok.toml`; the figures
 that earlier runs share with it are the same), worst over tt (3.3 V, 27 C),
 ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 110 C), the row's supplies and
 loads, and 30 mismatch samples where the row has them. Every row is met
@@ -77,8 +77,8 @@ except the stretch row on supply rejection.
 | drift (stretch) | <= 30 ppm/C | 17.7 ppm/C | ff_hot, 3.6 V | extracted core | drift |
 | logic setup / hold slack, slow and fast, 5% derate | >= 0 ns | 10.03 / 0.19 ns | slow / fast | routed gates | flow |
 | routing and DRC violations of the logic | 0 | 0 | - | routed gates | flow |
-| model against transistors, kick recovery, both modes | <= 25% | 2.8% | ss_cold, fast | model and extracted core | model |
-| fast kick recovery predicted by the model | <= 200 ns | 173.9 ns (tt 147.7 ns) | ss_cold, 5 pF | model | model |
+| model against transistors, kick recovery, both modes | <= 25% | 3.0% | ss_cold, fast | model and extracted core | model |
+| fast kick recovery predicted by the model | <= 200 ns | 173.4 ns (tt 147.2 ns) | ss_cold, 5 pF | model | model |
 
 ![kick recovery](kick.png)
 
@@ -169,5 +169,5 @@ Verilog, with inputs EN, SPEED, TRIM[4:0] and temperature and a real VREF.
 It gives VREF(code, T) as a quadratic about 25 C for each code, a kick's
 recovery from VREF's output impedance fitted in each mode, and the start-up
 and SPEED glitch as constants. Its kick recovery agrees with the transistors
-within 2.8% at tt and ss_cold (CI run of 5072742). doc/model.md gives its
+within 3.0% at tt and ss_cold (CI run of da04669). doc/model.md gives its
 equations, parameters and limits.

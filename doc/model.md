@@ -72,19 +72,19 @@ code 16, run as a transient from the same operating point as the .ac. That
 transient is never a fit input. Both recoveries are read by meas.settle with
 the kick rows' band (1.2 mV) and hold (200 ns fast, 1 us low power).
 
-Figures from the CI run of commit 5072742 (`.ci/run` on a clean clone,
+Figures from the CI run of commit da04669 (`.ci/run` on a clean clone,
 bench `model`), extracted core with the schematic second stage, 5 pF:
 
 | corner | mode | model | transistors | error |
 |---|---|---|---|---|
-| tt | fast | 147.7 ns | 149.6 ns | 1.2% |
-| tt | low power | 441.4 ns | 431.7 ns | 2.3% |
-| ss_cold | fast | 173.9 ns | 178.9 ns | 2.8% |
-| ss_cold | low power | 503.0 ns | 510.8 ns | 1.5% |
+| tt | fast | 147.2 ns | 149.6 ns | 1.6% |
+| tt | low power | 440.9 ns | 431.7 ns | 2.1% |
+| ss_cold | fast | 173.4 ns | 178.9 ns | 3.0% |
+| ss_cold | low power | 502.5 ns | 510.8 ns | 1.6% |
 
 The transistor figures equal those of the kick_fast and kick_lp rows at the
 same corner and load, which start from a power-up transient instead of an
-operating point. The worst error, 2.8%, is the model_agreement figure.
+operating point. The worst error, 3.0%, is the model_agreement figure.
 
 model_agreement holds the worst of both modes to 25% at tt and ss_cold;
 model_fast holds the model's own fast recovery to 200 ns at the same
@@ -97,18 +97,18 @@ half its side, a quarter of its area (0.27 pF instead of 1.09 pF). The
 fault's run refits the model on the faulted circuit, and model_fast must
 fail.
 
-Figures from the fault's run in the CI run of commit 5072742 (model bench on
+Figures from the fault's run in the CI run of commit da04669 (model bench on
 the patched copy):
 
 | corner | model fast | transistors fast | model low power | transistors low power | model_fast |
 |---|---|---|---|---|---|
-| tt, as drawn | 147.7 ns | 149.6 ns | 441.4 ns | 431.7 ns | met |
-| tt, fault | 1131.1 ns | 1153.1 ns | 404.4 ns | 397.1 ns | fails |
-| ss_cold, as drawn | 173.9 ns | 178.9 ns | 503.0 ns | 510.8 ns | met |
-| ss_cold, fault | 800.6 ns | 894.6 ns | 465.4 ns | 471.4 ns | fails |
+| tt, as drawn | 147.2 ns | 149.6 ns | 440.9 ns | 431.7 ns | met |
+| tt, fault | 1130.6 ns | 1153.1 ns | 403.9 ns | 397.1 ns | fails |
+| ss_cold, as drawn | 173.4 ns | 178.9 ns | 502.5 ns | 510.8 ns | met |
+| ss_cold, fault | 800.1 ns | 894.6 ns | 464.9 ns | 471.4 ns | fails |
 
 The refitted model still follows the faulted transistors (1.9% at tt and
-10.5% at ss_cold), so the fault shows in the model's own figure and not only
+10.6% at ss_cold), so the fault shows in the model's own figure and not only
 as a disagreement.
 
 ## Long runs
