@@ -102,7 +102,7 @@ sets 1.200 V at 25 C also nulls the slope: R2's fixed part and the divider
 ratio 1 + Ra/Rb = 1.150 were set from the base voltage of zero temperature
 coefficient at tt (1.0439 V), where code 16 gives 1.1996 V. The same code
 then serves both modes (mode offset 0.48 to 0.68 mV) and the whole supply
-range (trim bench, CI run, extracted core).
+range (trim bench, CI run of da04669, extracted core).
 
 What one trim fixes: the value at 25 C to within half a code (0.87 mV), and
 with it the slope, because a code away from the right one leaves a slope of
@@ -120,7 +120,7 @@ VREF of the model fitted at tt over 0 to 110 C at five codes, fast mode,
 transistors, the drift bench measures the trimmed code of each corner at
 9.1 to 17.7 ppm/C (CI run of 5072742, extracted core).
 
-Untrimmed spread at code 16 (30 mismatch samples a corner, CI run, extracted
+Untrimmed spread at code 16 (30 mismatch samples a corner, CI run of da04669, extracted
 core): sigma 3.96 mV; mean -0.6 mV at tt, +5.9 mV at ss_cold and -4.7 mV at
 ff_hot. The kit draws one area mismatch for each npn instance whatever its
 size, so the pair (Q1 = 32 and Q2 = 256 unit instances in one common-centroid
@@ -133,14 +133,16 @@ marginal (design failures).
 ## Supply current, start-up, supply rejection, stability
 
 - Supply current from VDDA: 360.7 uA in fast mode and 117.8 uA in low power
-  (idd bench, tt, extracted core).
+  (idd bench, tt, CI run of da04669, extracted core).
 - Start-up from all-zero: at most 4.8 us to within 1.2 mV of the final value
-  (startup bench: 1 us and 100 us ramps, enable edges in both modes).
-- Supply rejection at 100 kHz in fast mode: 27.3 to 30.6 dB (psrr bench);
+  (startup bench: 1 us and 100 us ramps, enable edges in both modes; ss_cold,
+  CI run of da04669, extracted core).
+- Supply rejection at 100 kHz in fast mode: 27.3 to 30.6 dB (psrr bench, CI run
+  of da04669, extracted core);
   the stretch goal of 40 dB is missed.
 - Phase margins with 0 to 5 pF: fast 66.3 to 73.5 deg (unity gain
   2.4 to 3.4 MHz), low power 83.7 to 86.5 deg (loop bench, double injection
-  on a plain operating point).
+  on a plain operating point; CI run of da04669, extracted core).
 
 ![loop gain](loop.png)
 
@@ -155,7 +157,7 @@ layout; its DRC is clean and its LVS matches 492 devices). The rest is not
 drawn. An estimate from the schematic's device areas: the 20 pF decap about
 1.35e4 um2 of MIM (four 58 um squares), the Miller capacitors about 3.0e3
 um2, the second stage, start-up, level shifters and detector a few thousand
-um2, and the logic (85 cells in the stock flow) a die of 110 um by 110 um (flow run of the CI).
+um2, and the logic (85 cells in the stock flow) a die of 110 um by 110 um (flow bench, CI run of da04669).
 
 ![layout of trabrok_core](layout.png)
 
