@@ -301,3 +301,69 @@ trtol 14 cut the points by a further 12 to 16% but raised the Newton
 iterations per point and saved no time. A kick at 5.4 us, with VREF within
 0.03 mV of its final value, recovered in 183.7 ns instead of 179.6 ns at
 ss_cold, so the kick stays at 5.6 us.
+
+## Supply rejection at 100 kHz held by the Miller capacitor
+
+The psrr bench gave 28.9 dB at tt and 27.3 dB at ss_cold against the
+specification's stretch goal of 40 dB. With a 20 mV sine at 100 kHz on VDDA
+(the psrr deck, Fourier of the last period, tt), VREF carried 0.72 mV at
+88 deg ahead of the supply, while out1 followed VDDA to within 0.27 mV. The
+ripple enters through Cc. The common source keeps its VSG only while out1
+follows VDDA, so Cc must carry s Cc VDDA, and the first stage supplies that
+current only with a VREF error of the current over gm1 (VB/VREF), about
+20 uS. Their ratio w Cc / (gm1 VB/VREF) is 0.036 (-29 dB), the figure
+measured. The in-phase part, where the mirror, the cascode gate, the
+start-up leg and the divider show, is 0.03 mV (-57 dB). A smaller Cc gains
+only its own ratio, and 0.73 pF already rang (entry above), so each attempt
+returns the charge that Cc needs from VDDA itself. All three change
+trabrok_stage2 only. Figures are `signoff sim` runs on the extracted core
+with 5 pF. The same runs before any change gave kick_fast 149.6 ns (tt) and
+178.9 ns (ss_cold), pm_fast 68.4, 70.9 and 66.3 deg (tt, ss_cold, ff_hot),
+idd 360.7 uA (fast) and 117.8 uA (low power), start-up 4.8 us at ss_cold.
+
+- Common-gate feedforward. A cap_cmim Cx from VDDA into the source of an
+  NMOS common gate whose drain is out1 hands out1 the charge that Cc draws.
+  Its 1.2 uA comes from the PTAT copy (nbias) and goes back into out1
+  through a degenerated PMOS copy, balanced by a replica of the sink. Cx of
+  27, 28 and 29 um squares gave 50, 59 and 52 dB at tt, so Cx is Cc plus
+  out1's own 80 fF. psrr 59.2 dB (tt) and 55.9 dB (ss_cold), kick_fast
+  140.6 ns at tt. At ss_cold VREF still stood at 0.56 V at the end of the
+  loop bench's 12 us settling run, so kick_fast and the loop bench gave no
+  value there. The ramp had charged the common gate's source through Cx,
+  the common gate stayed off, and the PMOS copy pushed its current into
+  out1 unopposed.
+  Dropped.
+- The same, with the common gate's source held at its replica node until
+  `run`. The reference follows nbias, which carries part of the loop
+  signal, and the common gate passes it to out1 against the first stage, so
+  fu fell from 2.84 to 2.43 MHz (tt) and from 2.37 to 1.88 MHz (ss_cold)
+  and the fast phase margin rose. A 2 pF filter on the reference diode kept
+  the loop as it was (68.8 and 71.6 deg), but the reference then settled
+  after `run` and the common gate charged Cx from out1: start-up took
+  8.7 us at ss_cold (5.4 us with 0.5 pF). The filter was left out. With
+  PMOS copies of W 2 um, L 8 um, the copy into out1 left saturation in low
+  power at ff_hot (VSG 1.42 V, VSD 0.48 V), the low-power DC loop gain there
+  fell from 61.6 to 55.8 dB, and low-power drift at 3.6 V rose from 17.7 to
+  32.0 ppm/C. W 8 um, L 4 um gives 61.5 dB and 18.2 ppm/C. The
+  operating-point benches need nodesets on the new bias nets, since without
+  them the loop bench's `op` failed at ss_cold. Kept: psrr 58.6 dB (tt),
+  55.3 dB (ss_cold) and 61.2 dB (ff_hot), kick_fast 141.1 and 168.5 ns
+  (158.7 ns at ss_cold with no load, 171.7 ns before), pm_fast 82.3, 83.9
+  and 79.1 deg, idd 364.3 and 121.4 uA, start-up 4.3 us at ss_cold.
+- Sink feedforward, with no DC path into out1. The gates of all the sink
+  fingers are fed from nbias through 2 Mohm of rppd, with 5.2 pF (cap_cmim
+  59 um square) from VDDA, and held at nbias until `run`, so the sink
+  current follows the common source's. psrr 50.9 dB (tt) and 48.5 dB
+  (ss_cold), but the sinks' gate became a capacitive node that VREF reaches
+  through their gate-drain capacitance. pm_fast fell to 51.1 deg at tt
+  (49.8 deg at ff_hot), kick_fast took 293.6 ns at tt, and at ss_cold VREF
+  stood at 0.49 V at the end of the same settling run. Dropped.
+
+The kept design adds 3.6 uA in each mode and a current pair at out1, where
+1 uA of imbalance moves VREF by about 50 mV. The pair matches by replica, so
+VREF moved by at most 0.13 mV at any corner. Its mismatch adds to the
+untrimmed spread: over three tt samples VREF moved by -0.04, -0.40 and
+-0.62 mV, and every sample trimmed to within 1.24 mV. Start-up in fast mode
+from the enable edge overshoots to 1.29 V at ss_cold and 1.27 V at ff_hot
+(1.21 V before), below the 1.5 V of the start-up budget. The mode bench at
+ff_hot is unchanged (glitch 238 mV, mode offset 2.77 mV against 2.71 mV).
