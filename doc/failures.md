@@ -306,7 +306,8 @@ ss_cold, so the kick stays at 5.6 us.
 
 The psrr bench gave 28.9 dB at tt and 27.3 dB at ss_cold against the
 specification's stretch goal of 40 dB. With a 20 mV sine at 100 kHz on VDDA
-(the psrr deck, Fourier of the last period, tt), VREF carried 0.72 mV at
+(a copy of the psrr deck, whose own sine is 100 mV; Fourier of the last
+period, tt), VREF carried 0.72 mV at
 88 deg ahead of the supply, while out1 followed VDDA to within 0.27 mV. The
 ripple enters through Cc. The common source keeps its VSG only while out1
 follows VDDA, so Cc must carry s Cc VDDA, and the first stage supplies that
