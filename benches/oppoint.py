@@ -37,8 +37,7 @@ NODESET_NETS = (
     "xdut.xstage2.nhm xdut.xstage2.vhold xdut.xstart.enl xdut.xstart.nd "
     "xdut.xstart.ndb xdut.xstart.ninj xdut.xstart.ns xdut.xstart.nsat "
     "xdut.xstart.nsb xdut.xstart.nst xdut.xstart.rn xdut.xstart.s5 "
-    "xdut.xstart.s5m xdut.xstage2.np xdut.xstage2.vgc xdut.xstage2.nm "
-    "xdut.xstage2.nx"
+    "xdut.xstart.s5m"
 ).split()
 # nets that follow VDDA: a nodeset taken at one supply moves with it
 SUPPLY_NETS = (
@@ -46,7 +45,7 @@ SUPPLY_NETS = (
     "xdut.xcore.s3 xdut.xcore.s3m xdut.xcore.s4 xdut.xcore.s4m "
     "xdut.xstage2.ncl xdut.xstage2.nhm xdut.xstage2.vhold xdut.xstart.ninj "
     "xdut.xstart.nd xdut.xstart.ns xdut.xstart.rn xdut.xstart.s5 "
-    "xdut.xstart.s5m xdut.xstage2.np"
+    "xdut.xstart.s5m"
 ).split()
 
 # step limits of the settling transient, tried in turn where one stalls

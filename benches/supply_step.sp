@@ -35,7 +35,7 @@ cl vref vssa 5p
 
 .control
 set num_threads=1
-save v(vref) v(vdda) v(xdut.out1) v(xdut.xstage2.nx)
+save v(vref) v(vdda)
 run
 meas tran vref_before find v(vref) at=19.99u
 meas tran up_min min v(vref) from=20u to=25u
@@ -51,6 +51,6 @@ let down_high_mv = (down_max - vref_before) * 1e3
 let big_low_mv = (big_min - vref_before) * 1e3
 let big_high_mv = (big_max - vref_before) * 1e3
 print up_low_mv up_high_mv down_low_mv down_high_mv big_low_mv big_high_mv
-write supply_step.raw v(vref) v(vdda) v(xdut.out1) v(xdut.xstage2.nx)
+write supply_step.raw v(vref) v(vdda)
 .endc
 .end

@@ -1,9 +1,9 @@
 top
 * whole circuit: supplies up, reset released, speed to fast through the logic and level shifters, then a kick
 
-* vref holds within 0.01 mv of its final value from 6.3 us at ss_cold; the
-* supply feedforward's start-up left it 2.6 mv off at 5.6 us there
-.param tkick=6.6u
+* fast mode holds vref within 0.1 mv of its final value from 5.3 us at every corner
+* a kick at 5.4 us recovered 4 ns slower at ss_cold
+.param tkick=5.6u
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u 0 2u {vddl})
 vss vssa 0 0
@@ -59,11 +59,11 @@ xkick vref kick kickb vdda vssa kicker
 set num_threads=1
 save v(vref) v(kick) v(xdut.bf) v(xdut.ccs) v(xdut.on) i(vdda)
 run
-meas tran vref_before find v(vref) at=6.59u
-meas tran vref_min min v(vref) from=6.6u to=7.1u
+meas tran vref_before find v(vref) at=5.59u
+meas tran vref_min min v(vref) from=5.6u to=6.1u
 meas tran t_bias_fast when v(xdut.bf)=1.65 rise=1
 meas tran t_cc_small when v(xdut.ccs)=1.65 rise=1
-meas tran core_on_min min v(xdut.on) from=1.5u to=7.1u
+meas tran core_on_min min v(xdut.on) from=1.5u to=6.1u
 let step_mv = (vref_before - vref_min) * 1e3
 print step_mv
 write top.raw v(vref) v(kick)

@@ -44,37 +44,5 @@ xshd2 nhm bfb vhold vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 
 xmrep vhold vhold vdda vdda sg13_hv_pmos w=2.5u l=0.5u ng=1 as=0.85e-12 ad=0.85e-12 ps=5.7u pd=5.7u
 xmrs vhold nbias vssa vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
-* supply feedforward: out1 must follow vdda, and cx (cc plus out1's own
-* 80 ff) brings the charge that cc then draws, which the first stage would
-* otherwise take from vref
-xcx vdda nx cap_cmim w=28u l=28u
-
-* common gate and its sink
-xmcg out1 vgc nx vssa sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
-xmfs nx nm sfs vssa sg13_hv_nmos w=4u l=8u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
-xrfs sfs vssa vssa rppd w=1u l=500u
-* the same 1.2 ua back into out1; wide enough to stay saturated in low power
-* at ff_hot, where out1 sits 0.7 v below vdda
-xmfp out1 np sfp vdda sg13_hv_pmos w=8u l=4u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u
-xrfp vdda sfp vssa rppd w=1u l=500u
-
-* replica: the sink sees its diode's vds
-xmfa vgc vgc nm vssa sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
-xmfb nm nm sfb vssa sg13_hv_nmos w=4u l=8u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
-xrfb sfb vssa vssa rppd w=1u l=500u
-xmfq vgc np sfq vdda sg13_hv_pmos w=8u l=4u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u
-xrfq vdda sfq vssa rppd w=1u l=500u
-
-* reference from the ptat copy
-xmfd np np sfd vdda sg13_hv_pmos w=8u l=4u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u
-xrfd vdda sfd vssa rppd w=1u l=500u
-xmfr np nbias vssa vssa sg13_hv_nmos w=2u l=8u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
-
-* nx held at its replica until run: a supply ramp through cx left the common
-* gate off, and vref hung near 0.56 v at ss_cold
-xmfh nx runb nm vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
-xmrip runb run vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
-xmrin runb run vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
-
-xw out1 vref ncl nf nl nx vgc nm np vssa trabrok_stage2_wires
+xw out1 vref ncl nf nl vssa trabrok_stage2_wires
 .ends trabrok_stage2

@@ -71,7 +71,10 @@ The faults are plate_holder_never_on (fails mode_glitch_lp),
 miller_cap_quarter (the model refitted on the faulted circuit predicts
 1131 ns at tt, so model_fast fails), en_sync_resets_low (fails the logic
 bench) and trim_riser_on_next_track (a layout slip that LVS catches, in
-signoff/core.toml). The model, its fit and its long runs are described in
+signoff/core.toml). The stretch row on supply rejection is missed; its
+three attempts are in doc/failures.md (one met it, at 55 to 61 dB, but
+slowed the fast kick at the ss_hot crossing to 203 ns and the recovery from
+fast supply steps, and was taken out). The model, its fit and its long runs are described in
 doc/model.md, the IP for its users in doc/datasheet.md.
 
 The trim bench trims each sample by bisection at 25 C in fast mode and

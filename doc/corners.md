@@ -68,3 +68,22 @@ Times of a run: loop 22 to 28 s, startup 2.4 to 3.2 minutes, kick_fast at
 one load 2.8 to 3.7 minutes. The first start-up run at ff_cold was stopped
 by the runner's 30-minute time-out while the run was held paused beside a CI
 run; its rerun gave the figure above.
+
+## Supply steps and the fast kick at ss_hot with no load
+
+Runs of commit a798853's circuit (the one in the design now), extracted
+core, fast mode, code 16, 5 pF: `signoff sim corners/crossings.toml
+supply_step --corner tt` and `--corner ss_cold` (benches/supply_step.sp:
+VDDA up by 0.2 V in 10 ns at 20 us, back at 25 us, then up to 3.6 V in
+10 ns at 30 us), and kick_fast at ss_hot.
+
+| run | VREF after +0.2 V (mV) | back within 1.2 mV (us) | VREF after -0.2 V (mV) | VREF after the step to 3.6 V (mV) | back within 1.2 mV (us) |
+|---|---|---|---|---|---|
+| tt | +147, -0.5 | 0.15 | -150, +0.1 | +219, -0.8 | 0.15 |
+| ss_cold | +146, -0.1 | 0.22 | -149, +0.1 | +431, -0.4 | 0.28 |
+
+No row bounds a supply step. The first peak is the Miller capacitor's
+coupling of the edge; VREF then returns with the loop.
+
+kick_fast at ss_hot: 191.9 ns with no load and 196.9 ns with 5 pF, within
+the 200 ns of the row.

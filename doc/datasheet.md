@@ -139,7 +139,14 @@ marginal (design failures).
   CI run of da04669, extracted core).
 - Supply rejection at 100 kHz in fast mode: 27.3 to 30.6 dB (psrr bench, CI run
   of da04669, extracted core);
-  the stretch goal of 40 dB is missed.
+  the stretch goal of 40 dB is missed. Three attempts are recorded in the
+  design failures; a supply feedforward into the first stage's output met
+  it (55 to 61 dB) but slowed the fast kick at ss_hot past 200 ns and the
+  recovery from fast supply steps, and was taken out.
+- Fast supply steps in fast mode: a VDDA step of +0.2 V in 10 ns lifts VREF
+  by 147 mV through the Miller capacitor, and VREF is back within 1.2 mV
+  after 0.15 us at tt and 0.22 us at ss_cold; a step of -0.2 V pulls it down
+  by 150 mV (supply_step runs, doc/corners.md, extracted core).
 - Phase margins with 0 to 5 pF: fast 66.3 to 73.5 deg (unity gain
   2.4 to 3.4 MHz), low power 83.7 to 86.5 deg (loop bench, double injection
   on a plain operating point; CI run of da04669, extracted core).

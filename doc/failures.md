@@ -347,10 +347,21 @@ idd 360.7 uA (fast) and 117.8 uA (low power), start-up 4.8 us at ss_cold.
   fell from 61.6 to 55.8 dB, and low-power drift at 3.6 V rose from 17.7 to
   32.0 ppm/C. W 8 um, L 4 um gives 61.5 dB and 18.2 ppm/C. The
   operating-point benches need nodesets on the new bias nets, since without
-  them the loop bench's `op` failed at ss_cold. Kept: psrr 58.6 dB (tt),
+  them the loop bench's `op` failed at ss_cold. psrr 58.6 dB (tt),
   55.3 dB (ss_cold) and 61.2 dB (ff_hot), kick_fast 141.1 and 168.5 ns
   (158.7 ns at ss_cold with no load, 171.7 ns before), pm_fast 82.3, 83.9
-  and 79.1 deg, idd 364.3 and 121.4 uA, start-up 4.3 us at ss_cold.
+  and 79.1 deg, idd 364.3 and 121.4 uA, start-up 4.3 us at ss_cold. Every
+  row held in CI (commit 2073a93, 18 minutes 10 seconds), but three runs
+  outside the rows went against it, and it was taken out (commit 2073a93 is
+  its last state): the fast kick at the ss_hot crossing took 203.2 ns with
+  no load and 199.0 ns with 5 pF (191.9 and 196.9 ns without it); a VDDA
+  step of +0.2 V in 10 ns in fast mode left VREF 50 mV low for about a
+  microsecond, back within 1.2 mV after 0.75 us at tt and 0.89 us at
+  ss_cold (0.15 and 0.22 us without it), because the edge cuts the common
+  gate off and the PMOS copy's 1.2 uA then flows into out1 unopposed; and
+  the whole circuit's start at ss_cold was slower, so the top bench had to
+  kick at 6.6 us instead of 5.6 us, where VREF still stood 2.6 mV off its
+  final value. The stretch row stays missed at 27.3 dB.
 - Sink feedforward, with no DC path into out1. The gates of all the sink
   fingers are fed from nbias through 2 Mohm of rppd, with 5.2 pF (cap_cmim
   59 um square) from VDDA, and held at nbias until `run`, so the sink
@@ -360,11 +371,15 @@ idd 360.7 uA (fast) and 117.8 uA (low power), start-up 4.8 us at ss_cold.
   (49.8 deg at ff_hot), kick_fast took 293.6 ns at tt, and at ss_cold VREF
   stood at 0.49 V at the end of the same settling run. Dropped.
 
-The kept design adds 3.6 uA in each mode and a current pair at out1, where
+The second attempt added 3.6 uA in each mode and a current pair at out1, where
 1 uA of imbalance moves VREF by about 50 mV. The pair matches by replica, so
 VREF moved by at most 0.13 mV at any corner. Its mismatch adds to the
 untrimmed spread: over three tt samples VREF moved by -0.04, -0.40 and
 -0.62 mV, and every sample trimmed to within 1.24 mV. Start-up in fast mode
 from the enable edge overshoots to 1.29 V at ss_cold and 1.27 V at ff_hot
 (1.21 V before), below the 1.5 V of the start-up budget. The mode bench at
-ff_hot is unchanged (glitch 238 mV, mode offset 2.77 mV against 2.71 mV).
+ff_hot is unchanged (glitch 238 mV, mode offset 2.77 mV against 2.71 mV). A review of the
+change by reading and hand analysis predicted the dip after a fast supply
+step and found no fault in headroom, matching, power-down or the ramps; the
+start-up overshoot at the ff_cold crossing stayed at 1.343 V (1.340 V
+before).
