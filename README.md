@@ -119,17 +119,19 @@ long runs, outside CI: `make model-fit` (the model bench at MODEL_CORNER,
 tt by default), then `make model-sweep` and `make model-train`
 (doc/model.md). `.ci/run` installs what CI needs and runs `make test`.
 
-On 8 cores the whole `.ci/run` took 19 minutes 47 seconds on commit 5072742
-(rows of `signoff run signoff/trabrok.toml` 938 seconds, its four faults'
-runs 166 seconds, signoff/core.toml about 30 seconds). Earlier runs: 22
-minutes 8 seconds on 586faf6 and 31 minutes 5 seconds on 24e9d4c, before the
-transient benches moved to the KLU solver. Times of single runs in the CI run
-of 5072742, beside the other benches: top 231 to 240 seconds a corner,
-model 175 seconds a corner, kick_lp 159 to 192 seconds and kick_fast 146 to
-156 seconds a corner and load, startup 121 to 127 seconds, seq 94 to 101
-seconds, idd 81 seconds, drift about 60 seconds, logic 56 seconds, flow 59
-seconds, psrr 45 to 58 seconds, mode 39 to 45 seconds, loop 29 to 41
-seconds, one trim sample 22 to 56 seconds.
+On 8 cores the whole `.ci/run` took 18 minutes 16 seconds on commit a04c171
+(rows of `signoff run signoff/trabrok.toml` 878 seconds, its three faults'
+runs 145 seconds, signoff/core.toml about 30 seconds), with the same figures
+as the CI run of da04669 above. Earlier runs: 22 minutes 8 seconds on
+586faf6 and 31 minutes 5 seconds on 24e9d4c, before the transient benches
+moved to the KLU solver; 19 minutes 47 seconds on 5072742; 30 minutes 16
+seconds on da04669, which ran beside three other ngspice runs. Times of
+single runs in the CI run of a04c171, beside the other benches: top 228 to
+237 seconds a corner, model 155 seconds a corner, kick_lp 150 to 197 seconds
+and kick_fast 123 to 135 seconds a corner and load, startup 126 to 135
+seconds, seq 85 to 89 seconds, idd 86 seconds, psrr 59 to 70 seconds, flow
+48 seconds, logic 46 seconds, drift 41 to 45 seconds, mode 31 to 33 seconds,
+loop 24 to 30 seconds, one trim sample 21 to 57 seconds.
 
 ## Layout of the project
 
