@@ -13,12 +13,11 @@ kick is a transient from the same operating point, and never a fit input.
 Start-up and the SPEED glitch are the model's built-in constants.
 """
 
-import subprocess
-
 import numpy as np
 
-from oppoint import (CODES, ROOT, Conditions, PointError, Top, corner,
-                     figure, run)
+from oppoint import (CODES, Conditions, PointError, Top, corner, figure,
+                     run)
+from model_runs import RunError, compile_bench, simulate
 from meas.fit import FitError, best_fit
 from meas.raw import RawError, read
 from meas.settle import SettleError, edge_time, recovery_time
@@ -98,24 +97,17 @@ def model_recovery(top, params, tag, temp):
     work = top.workdir
     out = work / f"model_icarus_{tag}.txt"
     out.unlink(missing_ok=True)
-    compiled = work / "model_kick.vvp"
-    if not compiled.exists():
-        done = subprocess.run(
-            ["iverilog", "-g2012", "-o", str(compiled),
-             str(ROOT / "model/trabrok.sv"),
-             str(ROOT / "benches/model_kick.sv")],
-            capture_output=True, text=True)
-        if done.returncode != 0:
-            raise PointError(f"iverilog: {done.stdout}{done.stderr}")
-    done = subprocess.run(
-        ["vvp", "-n", str(compiled), f"+trabrok_params={params}",
-         f"+fast={1 if tag == 'fast' else 0}", f"+temperature={temp:g}",
-         f"+before_ns={TKICK * 1e9:g}",
-         f"+after_ns={AFTER[tag] * 1e9:g}", f"+out={out}"],
-        capture_output=True, text=True)
-    (work / f"model_icarus_{tag}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-        raise PointError(f"vvp {tag}: {done.stdout}{done.stderr}")
+    try:
+        vvp = work / "model_kick.vvp"
+        if not vvp.exists():
+            vvp = compile_bench("model_kick", work)
+        log = simulate(vvp, params, f"+fast={1 if tag == 'fast' else 0}",
+                       f"+temperature={temp:g}",
+                       f"+before_ns={TKICK * 1e9:g}",
+                       f"+after_ns={AFTER[tag] * 1e9:g}", f"+out={out}")
+    except RunError as err:
+        raise PointError(str(err)) from None
+    (work / f"model_icarus_{tag}.log").write_text(log)
     times, volts, kick = [], [], None
     for line in out.read_text().splitlines():
         fields = line.split()

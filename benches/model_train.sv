@@ -37,7 +37,7 @@ module model_train;
       repeat ($rtoi(period_ns / dut.STEP_NS)) begin
         #(dut.STEP_NS);
         if (vref < lowest) lowest = vref;
-        if (vref > target + 1.2e-3 || vref < target - 1.2e-3)
+        if (vref > target + dut.BAND || vref < target - dut.BAND)
           last_out = $realtime;
       end
       if (last_out >= $realtime) late++;

@@ -31,7 +31,8 @@ fitted by the model bench at the corner named.
 
 - Power-on: with VDDL absent or RST_N low, the VDDA side runs on its own in
   low-power mode at code 16, so VREF can serve the LDO that makes VDDL (seq
-  bench: VREF settled 4.4 us after the VDDA ramp, ss_cold, extracted core).
+  bench: VREF settled 4.4 us after the VDDA ramp, ss_cold, CI run of
+  da04669, extracted core).
 - EN = 0 powers the IP down: VREF is pulled to VSSA, only leakage flows.
 - SPEED switches in a make-before-break order of the logic (1.6 us between
   steps): on the way to fast mode the fast sink comes on before the small
@@ -100,7 +101,9 @@ code moves R2 by 1/8 of a unit, 1.73 mV at VREF; the codes reach -27.8 and
 +25.8 mV from code 16. The trim scales the PTAT gain, so the one code that
 sets 1.200 V at 25 C also nulls the slope: R2's fixed part and the divider
 ratio 1 + Ra/Rb = 1.150 were set from the base voltage of zero temperature
-coefficient at tt (1.0439 V), where code 16 gives 1.1996 V. The same code
+coefficient at tt (1.0439 V, drift bench over codes on the schematic, before
+the core was drawn), where code 16 gives 1.1996 V without mismatch (model
+bench at tt, CI run of da04669, extracted core). The same code
 then serves both modes (mode offset 0.48 to 0.68 mV) and the whole supply
 range (trim bench, CI run of da04669, extracted core).
 

@@ -21,8 +21,8 @@ of the kick:
 Each pole is one state that decays by exp(p_i STEP_NS) at every step of the
 model, on a fixed grid of 1 ns; a complex pole stands for its conjugate
 pair. A bench that samples VREF should do so off that grid, as the model's
-own benches do, half a step from it. The direct term
-d acts only during the charge transfer and is left out. While nothing moves
+own benches do, half a step from it. The direct term d acts only during the
+charge transfer and is left out. While nothing moves
 (every state below 1 nV, start-up and glitch done) the model waits for an
 input or a kick instead of stepping.
 
@@ -48,11 +48,12 @@ its run folder, which the model reads with `+trabrok_params=FILE`:
 The trim moves the PTAT gain, in which VREF is linear, so each code's S and
 K are those of codes 0 and 31 weighted by the code's place between them at
 25 C. A temperature sweep of code 16 checks this; its largest error
-(static_err_mv) is 0.13 mV at tt and ss_cold. The impedance is fitted by
-vector fitting (meas/fit.py), at the lowest even order from 4 up whose worst
-relative error is within 2%; at tt and ss_cold order 4 gives 0.7% in fast
-mode and 0.1% in low power, with one real pole, one complex pair and one
-further real pole in each mode.
+(static_err_mv) is 0.13 mV at tt and ss_cold (CI run of da04669, extracted
+core with the schematic second stage). The impedance is fitted by vector
+fitting (meas/fit.py), at the lowest even order from 4 up whose worst
+relative error is within 2%; in the same run order 4 gives 0.7% in fast
+mode and 0.1% in low power at tt and ss_cold, with one real pole, one
+complex pair and one further real pole in each mode.
 
 Without a parameter file the model uses its built-in set: the fit at tt
 (bench `model`, CI run of commit 5072742, extracted core with the schematic
