@@ -1,7 +1,8 @@
 * trabrok_analog with its feedback divider taken from vfb instead of vref
 .subckt trabrok_open vref vfb en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa
-xcore vfb vb out1 c1 nbias pbias en enb tb0 tb1 tb2 tb3 tb4 vdda vssa trabrok_core
-xstage2 out1 vref nbias bf bfb ccs run vdda vssa trabrok_stage2
+xcore vfb vb out1 c1 c2 vcas nbias pbias en enb tb0 tb1 tb2 tb3 tb4 vdda vssa trabrok_core
+xcbias vcas pbias vdda vssa trabrok_cbias
+xstage2 out1 c2 vcas vref nbias bf bfb ccs run vdda vssa trabrok_stage2
 xstart out1 vref vb c1 pbias run en vdda vssa trabrok_startup
 xdecap vref vssa trabrok_decap
 .ends trabrok_open

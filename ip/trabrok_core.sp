@@ -1,5 +1,5 @@
 * trabrok_core
-.subckt trabrok_core vfb vb out1 c1 nbias pbias en enb tb0 tb1 tb2 tb3 tb4 vdda vssa
+.subckt trabrok_core vfb vb out1 c1 c2 vcas nbias pbias en enb tb0 tb1 tb2 tb3 tb4 vdda vssa
 
 * npn array: q1 32 units, q2 256 units, ptat leg 8 units, ring dummies; the
 * kit draws one area mismatch per unit, so the count sets the pair's match
@@ -86,14 +86,17 @@ xs2 t2 tb2 t1 vssa sg13_hv_nmos w=400u l=0.45u ng=40 as=136e-12 ad=136e-12 ps=48
 xs1 t1 tb1 t0 vssa sg13_hv_nmos w=400u l=0.45u ng=40 as=136e-12 ad=136e-12 ps=480u pd=480u
 xs0 t0 tb0 vssa vssa sg13_hv_nmos w=400u l=0.45u ng=40 as=136e-12 ad=136e-12 ps=480u pd=480u
 
-* cascodes: weak inversion at 10 ua, vds_sat near 0.1 v
-xmc1 d1 vcas c1 vssa sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4e-12 ad=1.7e-12 ps=14u pd=7u
-xmc2 out1 vcas c2 vssa sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4e-12 ad=1.7e-12 ps=14u pd=7u
+* cascodes: weak inversion at 10 ua, vds_sat near 0.1 v; xmc2 also carries
+* the miller current from c2 into out1, and w 40u gives it the gm (about
+* 0.25 mS) that keeps c2's pole above the second stage's local resonance
+* (w 10u: 9 dB of gain margin with fast bias and cc_lp in, 12 dB at w 40u)
+xmc1 d1 vcas c1 vssa sg13_hv_nmos w=40u l=0.5u ng=8 as=8.5e-12 ad=6.8e-12 ps=56u pd=50u
+xmc2 out1 vcas c2 vssa sg13_hv_nmos w=40u l=0.5u ng=8 as=8.5e-12 ad=6.8e-12 ps=56u pd=50u
 xmc3 pbias vcas c3 vssa sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7u pd=10.7u
 
-* cascode gate one vgs above vfb (vref); its trickle conducts with the core off
+* cascode gate: biased outside the core from vssa (trabrok_cbias), so that it
+* stays still while vref moves; this trickle feeds that bias with the core off
 xmtc vcas enb vdda vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
-xmcb vcas vcas vfb vssa sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
 
 * mirror: 0.28 v of degeneration sets the match; wide enough that vsg leaves out1
 * 0.3 v of vds in low power (mode offset), small enough for a pole near 11 fu

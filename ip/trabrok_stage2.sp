@@ -1,9 +1,10 @@
 * trabrok_stage2
-.subckt trabrok_stage2 out1 vref nbias bf bfb ccs run vdda vssa
+.subckt trabrok_stage2 out1 c2 vcas vref nbias bf bfb ccs run vdda vssa
 
-* common source: narrow enough that its vsg in low power leaves the mirror
-* output 0.3 v of vds at 110 c, ff; wider, the mirror ratio falls when hot
-xmcs vref out1 vdda vdda sg13_hv_pmos w=70u l=0.5u ng=7 as=11.9e-12 ad=11.9e-12 ps=84u pd=84u
+* common source: l 1u for vsg, so that in low power at 110 c, ff, the mirror
+* output keeps 0.2 v of vds above vdsat (l 0.5u left 86 mv and a 2.7 mv mode
+* offset); its gate's 0.35 pf also slows the local resonance of the c2 loop
+xmcs vref out1 vdda vdda sg13_hv_pmos w=70u l=1u ng=7 as=11.9e-12 ad=11.9e-12 ps=84u pd=84u
 
 * sink: 13 fingers of the 5 ua diode in low power, 50 more in fast
 * 65 ua in low power: mode offset 0.52 mv at tt, 0.57 mv with 50 ua
@@ -27,22 +28,25 @@ xgp3 csb run vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps
 xgin cs csb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xgip cs csb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
-* miller capacitor, always in; 1.09 pf keeps the fast kick from ringing with
-* the drawn core's array load on vb, c2 and e2 (0.73 pf: 207 ns at tt and
-* 232 ns at ss_cold, 5 pf, on the extracted core; 1.09 pf: 150 and 179 ns)
-xcc out1 vref cap_cmim w=27u l=27u
+* miller capacitor into q2's collector: its current reaches out1 through the
+* cascode, so out1 is not tied to vref above the loop's bandwidth and the
+* supply no longer drives the common source through it
+xcc vref c2 cap_cmim w=18.3u l=18.3u
 
-* low-power capacitor, switched on its out1 side; in whenever cs or bf is low
-xcclp vref ncl cap_cmim w=48u l=48u
-xslp1 ncl cs out1 vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
-xslp2 ncl bf out1 vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
-
-* while out, its plate is held at a replica of out1 in low power
-xshd1 ncl csb nhm vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
-xshd2 nhm bfb vhold vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
-* replica: a quarter cs finger at the low-power density, 2.5 ua
-xmrep vhold vhold vdda vdda sg13_hv_pmos w=2.5u l=0.5u ng=1 as=0.85e-12 ad=0.85e-12 ps=5.7u pd=5.7u
+* low-power capacitor, switched on its c2 side; in whenever cs is low. 1.5 pf
+* puts the low-power fu near 1.1 mhz; 3.5 pf gave 7 dB of gain margin with
+* fast bias and cc_lp in (c2's pole, with cc_lp on it, falls to the second
+* stage's local resonance near 30 mhz)
+xcclp vref ncl cap_cmim w=31.6u l=31.6u
+xslp ncl csb c2 vssa sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
+* while out, its plate is held at vhold, a copy of c2 in either mode: a
+* follower from vcas at the cascodes' current density, so that vref's swing
+* on the free plate never reaches the cascode gates; w 6u and not 8.8u, since
+* its 2 v of vds lowers its vgs by about 15 mv against xmc2's
+xshd ncl cs vhold vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xmrep vdda vcas vhold vssa sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04e-12 ad=1.02e-12 ps=9.4u pd=4.7u
+* 2.3 ua, half the nbias diode
 xmrs vhold nbias vssa vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
-xw out1 vref ncl nf nl vssa trabrok_stage2_wires
+xw out1 c2 vref ncl nf nl vssa trabrok_stage2_wires
 .ends trabrok_stage2

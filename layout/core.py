@@ -39,7 +39,7 @@ NPN_PY = 7.8
 TRACK = 0.70                 # pitch of the Metal2 tracks in a resistor block's channel
 BLOCK_GAP = 4.0
 
-PORTS = "vfb vb out1 c1 nbias pbias en enb tb0 tb1 tb2 tb3 tb4 vdda vssa".split()
+PORTS = "vfb vb out1 c1 c2 vcas nbias pbias en enb tb0 tb1 tb2 tb3 tb4 vdda vssa".split()
 
 
 def read_schematic(path):
@@ -462,7 +462,7 @@ def main():
     # device's body is its own source.
     x1 = x
     x, bottom = mos_row(canvas, devices, x1, 0.0, [
-        "xpd1", "xpd2", "xpd3", "xpd4", "xpd5", "xpd6", "xmp3", "xmp4", "xmnb", "xmcb",
+        "xpd1", "xpd2", "xpd3", "xpd4", "xpd5", "xpd6", "xmp3", "xmp4", "xmnb",
         ("xmm1", 8.0, 1), "xmm2", ("xmm1", 8.0, 1), "xmc3", "xmc1", "xmc2"])
     # the long trickle devices under that row; their gate tabs reach past its stubs
     xa, bottom = mos_row(canvas, devices, x1, bottom - 1.0, ["xmtd"], tab=8.0)
