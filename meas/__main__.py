@@ -69,7 +69,8 @@ def _settle(args):
                            args.edge, after=args.after)
     rec = recovery_time(t, plot[args.signal][keep], t_edge, args.band,
                         args.reference, hold=args.hold, window=args.window,
-                        final=args.final, expect=args.expect)
+                        final=args.final, expect=args.expect,
+                        settled=args.settled)
     _figure(args.name, rec * args.scale)
 
 
@@ -164,6 +165,7 @@ def _parser():
     s.add_argument("--reference", type=float)
     s.add_argument("--window", type=float)
     s.add_argument("--final", action="store_true")
+    s.add_argument("--settled", action="store_true")
     s.add_argument("--stop", type=float)
     s.add_argument("--expect", type=float, nargs=2, metavar=("LO", "HI"))
     s.add_argument("--plot", type=int)

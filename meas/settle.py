@@ -78,7 +78,7 @@ def edge_time(t, c, threshold, direction, after=None):
 
 
 def recovery_time(t, v, t_edge, band, reference=None, *, hold,
-                  window=None, final=False, expect=None):
+                  window=None, final=False, expect=None, settled=False):
     """Seconds from t_edge until v enters [reference - band, reference +
     band] for the last time and stays there to the end of the record.
 
@@ -98,8 +98,17 @@ def recovery_time(t, v, t_edge, band, reference=None, *, hold,
     hi), the reference and the last value must both lie in [lo, hi]: a
     record stuck far from its working value settles at once and would
     otherwise give a short time.
+
+    With settled=True, a v that stays in the band from the edge to the end
+    of the record gives 0 instead of an error: a start-up that finished
+    during a slow supply ramp, before the ramp's end. It needs final=True
+    and expect, so that a record stuck away from its working value still
+    fails, and the record must still go on `hold` seconds after the edge.
     """
     t, v = _series(t, v)
+    if settled and not (final and expect is not None):
+        raise SettleError("a record settled at its edge is accepted only "
+                          "with a final reference and an expected range")
     band = float(band)
     hold = float(hold)
     if not band > 0:
@@ -147,6 +156,12 @@ def recovery_time(t, v, t_edge, band, reference=None, *, hold,
     first = int(np.searchsorted(t, t_edge, side="right"))
     dev = v[first:] - reference
     out = np.nonzero(np.abs(dev) > band)[0]
+    if out.size == 0 and settled:
+        if t[-1] - t_edge < hold:
+            raise SettleError(
+                f"the record ends {t[-1] - t_edge:.6g} s after the edge, "
+                f"less than the hold {hold:.6g} s")
+        return 0.0
     if out.size == 0:
         raise SettleError(
             f"v never leaves {reference:.6g} +- {band:.6g} after the edge at "

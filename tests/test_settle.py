@@ -248,6 +248,37 @@ def test_final_reference_times_a_start_up():
     assert rec == pytest.approx(TAU * math.log(REF / BAND), rel=0.01)
 
 
+def test_settled_at_the_edge_gives_zero():
+    t = grid()
+    v = startup(t)
+    late = T_EDGE + 0.5e-6
+    rec = recovery_time(t, v, late, BAND, hold=100e-9, final=True,
+                        expect=(0.9 * REF, 1.1 * REF), settled=True)
+    assert rec == 0.0
+    # the same record from its real edge still times the start-up
+    rec = recovery_time(t, v, T_EDGE, BAND, hold=100e-9, final=True,
+                        expect=(0.9 * REF, 1.1 * REF), settled=True)
+    assert rec == pytest.approx(TAU * math.log(REF / BAND), rel=0.01)
+
+
+def test_settled_needs_final_and_expect():
+    t = grid()
+    with pytest.raises(SettleError, match="final reference"):
+        recovery_time(t, startup(t), T_EDGE + 0.5e-6, BAND, hold=100e-9,
+                      final=True, settled=True)
+    with pytest.raises(SettleError, match="final reference"):
+        recovery_time(t, np.full_like(t, REF), T_EDGE, BAND, hold=10e-9,
+                      settled=True, expect=(0.9 * REF, 1.1 * REF))
+
+
+def test_settled_still_rejects_a_stuck_record():
+    t = grid()
+    with pytest.raises(SettleError, match="expected range"):
+        recovery_time(t, np.zeros_like(t), T_EDGE, BAND, hold=10e-9,
+                      final=True, expect=(0.9 * REF, 1.1 * REF),
+                      settled=True)
+
+
 def test_final_reference_not_settled_raises():
     t = grid()
     with pytest.raises(SettleError, match="not settled at the end"):
