@@ -1,30 +1,15 @@
 mode
 * speed changes with the make-before-break order; cc_lp's free plate preset to vssa first
 
-vdda vdda 0 pwl(0 0 1u {vdd})
-vss vssa 0 0
+xpins en enb tb4 tb3 tb2 tb1 tb0 vdda vssa pins_fix vdd={vdd} code=16
 
-* controls: on, code 16; to fast at 20 us, back to low power at 40 us
-ven sen 0 pwl(0 0 1u {vdd})
-ren sen en 1k
-venb senb 0 0
-renb senb enb 1k
+* mode: to fast at 20 us, back to low power at 40 us
 vbf sbf 0 pwl(0 0 20u 0 20.001u {vdd} 41.6u {vdd} 41.601u 0)
 rbf sbf bf 1k
 vbfb sbfb 0 pwl(0 0 1u {vdd} 20u {vdd} 20.001u 0 41.6u 0 41.601u {vdd})
 rbfb sbfb bfb 1k
 vccs sccs 0 pwl(0 0 21.6u 0 21.601u {vdd} 40u {vdd} 40.001u 0)
 rccs sccs ccs 1k
-vt4 st4 0 0
-rt4 st4 tb4 1k
-vt3 st3 0 pwl(0 0 1u {vdd})
-rt3 st3 tb3 1k
-vt2 st2 0 pwl(0 0 1u {vdd})
-rt2 st2 tb2 1k
-vt1 st1 0 pwl(0 0 1u {vdd})
-rt1 st1 tb1 1k
-vt0 st0 0 pwl(0 0 1u {vdd})
-rt0 st0 tb0 1k
 
 xdut vref en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa trabrok_analog
 cl vref vssa 5p
@@ -35,6 +20,7 @@ spre xdut.xstage2.ncl vssa spre 0 swpre
 .model swpre sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 .include ../ip/trabrok_analog.sp
+.include pins.sp
 * klu: the same figures in about 60% of the time
 .options reltol=1e-4 method=gear klu
 .tran 10n 60u

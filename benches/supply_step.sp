@@ -1,35 +1,14 @@
 supply_step
 * vdda steps in fast mode: +0.2 v in 10 ns at 20 us and back at 25 us, then up to 3.6 v in 10 ns at 30 us
 
-vdda vdda 0 pwl(0 0 1u {vdd} 20u {vdd} 20.01u {vdd+0.2} 25u {vdd+0.2} 25.01u {vdd} 30u {vdd} 30.01u 3.6)
-vss vssa 0 0
-
-* controls: on, fast, code 16
-ven sen 0 pwl(0 0 1u {vdd})
-ren sen en 1k
-venb senb 0 0
-renb senb enb 1k
-vbf sbf 0 pwl(0 0 1u {vdd})
-rbf sbf bf 1k
-vbfb sbfb 0 0
-rbfb sbfb bfb 1k
-vccs sccs 0 pwl(0 0 1u {vdd})
-rccs sccs ccs 1k
-vt4 st4 0 0
-rt4 st4 tb4 1k
-vt3 st3 0 pwl(0 0 1u {vdd})
-rt3 st3 tb3 1k
-vt2 st2 0 pwl(0 0 1u {vdd})
-rt2 st2 tb2 1k
-vt1 st1 0 pwl(0 0 1u {vdd})
-rt1 st1 tb1 1k
-vt0 st0 0 pwl(0 0 1u {vdd})
-rt0 st0 tb0 1k
+xpins en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vsup vssa pins vdd={vdd} fast=1 code=16
+vstep vdda vsup pwl(0 0 20u 0 20.01u 0.2 25u 0.2 25.01u 0 30u 0 30.01u {3.6-vdd})
 
 xdut vref en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa trabrok_analog
 cl vref vssa 5p
 
 .include ../ip/trabrok_analog.sp
+.include pins.sp
 .options reltol=1e-4 method=gear klu
 .tran 2n 35u
 
