@@ -7,12 +7,14 @@ xpins en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa pins vdd={vdd} fast=1 code
 xdut vref en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa trabrok_analog
 cl vref vssa {cload}
 
-* kick: gate from 50 ohm with 1 ns edges, left on
+* kick: gate from 50 ohm with 1 ns edges, left on; discharge switch open 10 ns before
 vk sk 0 pwl(0 0 {tkick} 0 {tkick+1n} {vdd})
 rk sk kick 50
 vkb skb 0 pwl(0 0 1u {vdd} {tkick} {vdd} {tkick+1n} 0)
 rkb skb kickb 50
-xkick vref kick kickb vdda vssa kicker
+vdis sdis 0 pwl(0 0 1u {vdd} {tkick-10n} {vdd} {tkick-9n} 0)
+rdis sdis dis 50
+xkick vref kick kickb dis vdda vssa kicker
 
 .include ../ip/trabrok_analog.sp
 .include pins.sp

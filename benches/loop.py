@@ -23,7 +23,7 @@ def main():
               dut=["vinj vfb vref dc 0 ac 1", "iinj vssa vfb dc 0 ac 0",
                    "xdut vref vfb en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 "
                    "vdda vssa trabrok_open",
-                   "xkick vref vssa vdda vdda vssa kicker"])
+                   "xkick vref vssa vdda vdda vdda vssa kicker"])
     fast = Conditions(supply, 1, 16, temp, cload)
     point = top.op(fast, top.settle(fast), injections("fast"))
     low = fast.but(fast=0)

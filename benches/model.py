@@ -130,7 +130,7 @@ def main():
     top = Bench("model", includes=["benches/kicker.sp"],
                 dut=["xdut vref en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 "
                      "vdda vssa trabrok_analog",
-                     "xkick vref kick kickb vdda vssa kicker",
+                     "xkick vref kick kickb kickb vdda vssa kicker",
                      "iinj vssa vref dc 0 ac 1"])
 
     # dynamic part and the transistor kicks, at the corner

@@ -40,12 +40,14 @@ xdut vdda vssa vddl vref en speed trim4 trim3 trim2 trim1 trim0 clk rst_n ready 
 cl vref vssa 5p
 cready ready 0 20f
 
-* kick: gate from 50 ohm with 1 ns edges, left on
+* kick: gate from 50 ohm with 1 ns edges, left on; discharge switch open 10 ns before
 vk sk 0 pwl(0 0 {tkick} 0 {tkick+1n} {vdd})
 rk sk kick 50
 vkb skb 0 pwl(0 0 1u {vdd} {tkick} {vdd} {tkick+1n} 0)
 rkb skb kickb 50
-xkick vref kick kickb vdda vssa kicker
+vdis sdis 0 pwl(0 0 1u {vdd} {tkick-10n} {vdd} {tkick-9n} 0)
+rdis sdis dis 50
+xkick vref kick kickb dis vdda vssa kicker
 
 .include ../ip/trabrok.sp
 .include ../ip/trabrok_analog.sp
