@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/trabrok.toml
 CORNER  ?= tt
-BENCHES := top trim drift kick_fast kick_lp loop idd psrr startup mode seq lvl lvok ctrl logic model
+BENCHES := top trim drift kick_fast kick_lp loop idd psrr startup mode seq lvl lvok ctrl logic model supply_step
 
 .PHONY: all main test pytest signoff clean $(addprefix bench-,$(BENCHES))
 

@@ -19,17 +19,21 @@ run
 meas tran vref_before find v(vref) at=19.99u
 meas tran up_min min v(vref) from=20u to=25u
 meas tran up_max max v(vref) from=20u to=25u
+meas tran peak_min min v(vref) from=20u to=21u
+meas tran peak_max max v(vref) from=20u to=21u
 meas tran down_min min v(vref) from=25u to=30u
 meas tran down_max max v(vref) from=25u to=30u
 meas tran big_min min v(vref) from=30u to=35u
 meas tran big_max max v(vref) from=30u to=35u
+* first peak after the step up: largest excursion within 1 us of the edge
+let peak_up_mv = max(abs(peak_min - vref_before), abs(peak_max - vref_before)) * 1e3
 let up_low_mv = (up_min - vref_before) * 1e3
 let up_high_mv = (up_max - vref_before) * 1e3
 let down_low_mv = (down_min - vref_before) * 1e3
 let down_high_mv = (down_max - vref_before) * 1e3
 let big_low_mv = (big_min - vref_before) * 1e3
 let big_high_mv = (big_max - vref_before) * 1e3
-print up_low_mv up_high_mv down_low_mv down_high_mv big_low_mv big_high_mv
+print peak_up_mv up_low_mv up_high_mv down_low_mv down_high_mv big_low_mv big_high_mv
 write supply_step.raw v(vref) v(vdda)
 .endc
 .end
