@@ -1,8 +1,9 @@
 supply_step
-* vdda steps in fast mode: +0.2 v in 10 ns at 20 us and back at 25 us, then up to 3.6 v in 10 ns at 30 us
+* vdda steps in fast mode: +0.2 v in 10 ns at 10 us and back at 15 us, then up to 3.6 v in 10 ns at 20 us
+* vref holds within 1 uv of its value before the steps from 8 us at tt, ss_cold and ss_hot
 
 xpins en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vsup vssa pins vdd={vdd} fast=1 code=16
-vstep vdda vsup pwl(0 0 20u 0 20.01u 0.2 25u 0.2 25.01u 0 30u 0 30.01u {3.6-vdd})
+vstep vdda vsup pwl(0 0 10u 0 10.01u 0.2 15u 0.2 15.01u 0 20u 0 20.01u {3.6-vdd})
 
 xdut vref en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa trabrok_analog
 cl vref vssa 5p
@@ -10,21 +11,21 @@ cl vref vssa 5p
 .include ../ip/trabrok_analog.sp
 .include pins.sp
 .options reltol=1e-4 method=gear klu
-.tran 2n 35u
+.tran 2n 25u
 
 .control
 set num_threads=1
 save v(vref) v(vdda)
 run
-meas tran vref_before find v(vref) at=19.99u
-meas tran up_min min v(vref) from=20u to=25u
-meas tran up_max max v(vref) from=20u to=25u
-meas tran peak_min min v(vref) from=20u to=21u
-meas tran peak_max max v(vref) from=20u to=21u
-meas tran down_min min v(vref) from=25u to=30u
-meas tran down_max max v(vref) from=25u to=30u
-meas tran big_min min v(vref) from=30u to=35u
-meas tran big_max max v(vref) from=30u to=35u
+meas tran vref_before find v(vref) at=9.99u
+meas tran up_min min v(vref) from=10u to=15u
+meas tran up_max max v(vref) from=10u to=15u
+meas tran peak_min min v(vref) from=10u to=11u
+meas tran peak_max max v(vref) from=10u to=11u
+meas tran down_min min v(vref) from=15u to=20u
+meas tran down_max max v(vref) from=15u to=20u
+meas tran big_min min v(vref) from=20u to=25u
+meas tran big_max max v(vref) from=20u to=25u
 * first peak after the step up: largest excursion within 1 us of the edge
 let peak_up_mv = max(abs(peak_min - vref_before), abs(peak_max - vref_before)) * 1e3
 let up_low_mv = (up_min - vref_before) * 1e3
