@@ -1,9 +1,9 @@
 supply_step
-* vdda steps in fast mode: +0.2 v in 10 ns at 10 us and back at 15 us, then up to 3.6 v in 10 ns at 20 us
-* vref holds within 1 uv of its value before the steps from 8 us at tt, ss_cold and ss_hot
+* vdda steps in fast mode: +0.2 v in 10 ns at 10 us and back at 15 us, then to the far end of 3.0 to 3.6 v in 10 ns at 20 us
+* vref holds within 1 uv of its value before the steps from 8 us at every ci corner
 
 xpins en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vsup vssa pins vdd={vdd} fast=1 code=16
-vstep vdda vsup pwl(0 0 10u 0 10.01u 0.2 15u 0.2 15.01u 0 20u 0 20.01u {3.6-vdd})
+vstep vdda vsup pwl(0 0 10u 0 10.01u 0.2 15u 0.2 15.01u 0 20u 0 20.01u {(vdd > 3.45 ? 3.0 : 3.6) - vdd})
 
 xdut vref en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa trabrok_analog
 cl vref vssa 5p

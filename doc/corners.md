@@ -82,8 +82,14 @@ VDDA up by 0.2 V in 10 ns at 20 us, back at 25 us, then up to 3.6 V in
 | tt | +147, -0.5 | 0.15 | -150, +0.1 | +219, -0.8 | 0.15 |
 | ss_cold | +146, -0.1 | 0.22 | -149, +0.1 | +431, -0.4 | 0.28 |
 
-No row bounds a supply step. The first peak is the Miller capacitor's
-coupling of the edge; VREF then returns with the loop.
+The first peak is the Miller capacitor's coupling of the edge; VREF then
+returns with the loop. The bench now runs in CI (signoff/trabrok.toml),
+with the steps at 10, 15 and 20 us since VREF holds within 1 uV from 8 us.
+At ff_hot, whose supply is already 3.6 V, the last step goes down to 3.0 V:
+VREF dips by 446 mV and is back within 1.2 mV after 0.33 us. The bench
+prints the first peak after the step up as peak_up_mv; its stretch row,
+supply_step_stretch, holds it to 30 mV and is missed (147.0 mV at tt,
+146.2 mV at ss_cold, 142.8 mV at ss_hot, 144.5 mV at ff_hot).
 
 kick_fast at ss_hot: 191.9 ns with no load and 196.9 ns with 5 pF, within
 the 200 ns of the row.

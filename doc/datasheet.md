@@ -149,7 +149,9 @@ marginal (design failures).
 - Fast supply steps in fast mode: a VDDA step of +0.2 V in 10 ns lifts VREF
   by 147 mV through the Miller capacitor, and VREF is back within 1.2 mV
   after 0.15 us at tt and 0.22 us at ss_cold; a step of -0.2 V pulls it down
-  by 150 mV (supply_step runs, doc/corners.md, extracted core).
+  by 150 mV (supply_step runs, doc/corners.md, extracted core). The stretch
+  goal of 30 mV on that first peak is missed (143 to 147 mV at the four
+  corners).
 - Phase margins with 0 to 5 pF: fast 66.3 to 73.5 deg (unity gain
   2.4 to 3.4 MHz), low power 83.7 to 86.5 deg (loop bench, double injection
   on a plain operating point; CI run of da04669, extracted core).

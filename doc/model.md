@@ -84,8 +84,12 @@ bench `model`), extracted core with the schematic second stage, 5 pF:
 | ss_cold | low power | 502.5 ns | 510.8 ns | 1.6% |
 
 The transistor figures equal those of the kick_fast and kick_lp rows at the
-same corner and load, which start from a power-up transient instead of an
-operating point. The worst error, 3.0%, is the model_agreement figure.
+same corner and load in that run, which start from a power-up transient
+instead of an operating point. The kick benches have since opened their
+discharge switch 10 ns before the transmission gate closes, where the
+model bench still opens it with the gate; with 5 pF at tt they recover
+0.5 ns (fast) and 4.2 ns (low power) sooner than before. The worst error,
+3.0%, is the model_agreement figure.
 
 model_agreement holds the worst of both modes to 25% at tt and ss_cold;
 model_fast holds the model's own fast recovery to 200 ns at the same
