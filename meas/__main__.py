@@ -8,6 +8,7 @@
         --name ppm_per_c
     python3 -m meas loop RAW [RAW ...] --vector loopgain --name pm_deg
     python3 -m meas loop RAW_V RAW_I --tian 'v(x)' 'i(vinj)' --name pm_deg
+        --gm-name gm_db
 """
 
 import argparse
@@ -18,7 +19,8 @@ import sys
 import numpy as np
 
 from .drift import DriftError, worst_box_ppm
-from .loop import LoopError, first_pole, phase_margin, tian
+from .loop import (LoopError, first_pole, gain_margin, phase_margin,
+                   tian)
 from .raw import RawError, plots, read
 from .settle import SettleError, edge_time, recovery_time
 
@@ -139,11 +141,24 @@ def _loop(args):
     margin, label, freq, gain = min(results, key=lambda r: r[0].pm_deg)
     if len(results) > 1:
         print(f"worst margin: {label}", file=sys.stderr)
-    _figure(args.name, margin.pm_deg)
+    # every figure is measured before any is printed: a failure prints none
+    figures = [(args.name, margin.pm_deg)]
     if args.freq_name:
-        _figure(args.freq_name, margin.freq * args.freq_scale)
+        figures.append((args.freq_name, margin.freq * args.freq_scale))
     if args.pole_name:
-        _figure(args.pole_name, first_pole(freq, gain) * args.pole_scale)
+        figures.append((args.pole_name,
+                        first_pole(freq, gain) * args.pole_scale))
+    if args.gm_name:
+        margins = [(gain_margin(f, g), label) for label, f, g in loops]
+        worst, label = min(margins, key=lambda m: m[0].gm_db)
+        if len(margins) > 1:
+            print(f"worst gain margin: {label}", file=sys.stderr)
+        figures.append((args.gm_name, worst.gm_db))
+    for name, value in figures:
+        if not np.isfinite(value):
+            raise _Failure(f"{name} came out as {value}")
+    for name, value in figures:
+        _figure(name, value)
 
 
 def _parser():
@@ -180,7 +195,8 @@ def _parser():
     d.add_argument("--name", required=True)
     d.add_argument("--scale", type=float, default=1.0)
 
-    lp = sub.add_parser("loop", help="worst phase margin of a return ratio")
+    lp = sub.add_parser("loop", help="worst phase and gain margin of a "
+                        "return ratio")
     lp.add_argument("raw", nargs="+")
     lp.add_argument("--vector")
     lp.add_argument("--tian", nargs=2, metavar=("NODE", "SOURCE"))
@@ -190,6 +206,8 @@ def _parser():
     lp.add_argument("--freq-scale", type=float, default=1.0)
     lp.add_argument("--pole-name")
     lp.add_argument("--pole-scale", type=float, default=1.0)
+    lp.add_argument("--gm-name", help="gain margin (dB) beyond the last "
+                    "unity crossing, the smallest of all loops")
     return p
 
 

@@ -1,17 +1,18 @@
-"""Phase margin and first pole of a loop's return ratio T.
+"""Phase margin, gain margin and first pole of a loop's return ratio T.
 
 T is the return ratio of a negative-feedback loop: positive real at DC, its
 phase starting near 0 deg and falling with frequency. Where |T| = 1 the
 phase margin is 180 deg + phase(T), the phase unwrapped from the
-low-frequency end of the sweep.
+low-frequency end of the sweep. Where that phase crosses -180 deg beyond the
+last unity crossing, the gain margin is -20 log10 |T|.
 """
 
 from typing import NamedTuple
 
 import numpy as np
 
-__all__ = ["LoopError", "Crossing", "crossings", "phase_margin",
-           "first_pole", "tian"]
+__all__ = ["LoopError", "Crossing", "Margin", "crossings", "phase_margin",
+           "gain_margins", "gain_margin", "first_pole", "tian"]
 
 
 class LoopError(ValueError):
@@ -22,6 +23,11 @@ class Crossing(NamedTuple):
     pm_deg: float
     freq: float
     falling: bool
+
+
+class Margin(NamedTuple):
+    gm_db: float
+    freq: float
 
 
 def _loop(freq, gain):
@@ -93,6 +99,57 @@ def phase_margin(freq, gain):
     if not found:
         raise LoopError("|T| never crosses 1")
     return min(found, key=lambda c: c.pm_deg)
+
+
+def _phase_crossings(f, mag, phase):
+    """(frequency, |T|) wherever the unwrapped phase crosses -180 deg,
+    interpolated linearly in log frequency, |T| in log scale."""
+    lf = np.log10(f)
+    lm = np.log10(np.maximum(mag, 1e-300))
+    excess = phase + 180
+    above = excess > 0
+    found = []
+    for i in np.nonzero(above[:-1] != above[1:])[0]:
+        frac = excess[i] / (excess[i] - excess[i + 1])
+        fc = 10 ** (lf[i] + frac * (lf[i + 1] - lf[i]))
+        mc = 10 ** (lm[i] + frac * (lm[i + 1] - lm[i]))
+        found.append((float(fc), float(mc)))
+    return found
+
+
+def gain_margins(freq, gain):
+    """Every gain margin of T, lowest frequency first: -20 log10 |T| (dB)
+    where the unwrapped phase crosses -180 deg beyond the last unity
+    crossing. Where the phase is already below -180 deg at that crossing (a
+    negative phase margin), the last -180 deg crossing below it counts too,
+    with its negative margin.
+
+    Raises LoopError where the sweep ends before the phase reaches -180 deg
+    beyond the last unity crossing, or as crossings() does.
+    """
+    f, mag, phase = _loop(freq, gain)
+    unity = crossings(freq, gain)
+    if not unity:
+        raise LoopError("|T| never crosses 1")
+    last = unity[-1]
+    turns = _phase_crossings(f, mag, phase)
+    beyond = [t for t in turns if t[0] > last.freq]
+    if last.pm_deg <= 0:
+        before = [t for t in turns if t[0] <= last.freq]
+        beyond = before[-1:] + beyond
+    if not beyond:
+        raise LoopError(f"the phase stays above -180 deg from the last unity "
+                        f"crossing ({last.freq:.4g} Hz) to the end of the "
+                        f"sweep ({f[-1]:.4g} Hz, {phase[-1]:.1f} deg): the "
+                        f"sweep ends before the gain margin")
+    return [Margin(float(-20 * np.log10(m)), fc) for fc, m in beyond]
+
+
+def gain_margin(freq, gain):
+    """Gain margin (dB) and frequency (Hz) of the worst -180 deg crossing
+    beyond the last unity crossing: among several the smallest margin
+    wins."""
+    return min(gain_margins(freq, gain), key=lambda m: m.gm_db)
 
 
 def first_pole(freq, gain):

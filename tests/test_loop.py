@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from conftest import figure, meas_cli, write_raw
-from meas.loop import LoopError, crossings, first_pole, phase_margin, tian
+from meas.loop import (LoopError, crossings, first_pole, gain_margin,
+                       gain_margins, phase_margin, tian)
 
 A0, F1, F2 = 1000.0, 1e3, 1e6
 
@@ -165,3 +166,101 @@ def test_cli_failures(tmp_path, twopole_raw, rc_raws):
         rc, out = meas_cli(*args, "--name", "pm_deg")
         assert rc == 2, (args, out)
         assert out.startswith("Error: ") and " = " not in out, out
+
+
+def three_pole(f, a0=4.0, p=1e3):
+    return a0 / (1 + 1j * f / p) ** 3
+
+
+def test_three_pole_gain_margin_by_hand():
+    """a0 / (1 + s/p)^3 reaches -180 deg where each pole gives 60 deg, at
+    f = p tan 60 deg, where |T| = a0 / 2^3"""
+    got = gain_margin(F, three_pole(F))
+    assert got.gm_db == pytest.approx(20 * math.log10(8 / 4.0), abs=0.01)
+    assert got.freq == pytest.approx(1e3 * math.sqrt(3), rel=0.002)
+    # twice |T| is 6 dB less margin
+    assert gain_margin(F, three_pole(F, a0=8.0)).gm_db == pytest.approx(
+        0.0, abs=0.01)
+    # the phase unwrapped with the wrong sign never reaches -180 deg
+    with pytest.raises(LoopError, match="ends before"):
+        gain_margin(F, np.conj(three_pole(F)))
+    # beyond fu, so its margin is positive; a loop with negative phase
+    # margin has a negative gain margin, taken below the unity crossing
+    assert gain_margin(F, three_pole(F, a0=100.0)).gm_db == pytest.approx(
+        20 * math.log10(8 / 100.0), abs=0.01)
+
+
+def turning(plateaus):
+    """|T| crosses 1 once near 1 khz; beyond it the phase falls through
+    -180 deg near 7 khz, rises through it near 20 khz and falls through it
+    again near 70 khz. |T| is held flat around the first two (plateaus[0]
+    dB) and around the third (plateaus[1] dB)."""
+    f = np.logspace(1, 7, 6 * 100 + 1)
+    lf = np.log10(f)
+    db = np.interp(lf, [1, 3, 3.5, 4.5, 4.6, 5.2, 7],
+                   [20, 0, plateaus[0], plateaus[0], plateaus[1],
+                    plateaus[1], plateaus[1] - 40])
+    ph = np.interp(lf, [1, 3.4, 4.0, 4.5, 5.0, 7],
+                   [-90, -90, -200, -160, -200, -260])
+    return f, 10 ** (db / 20) * np.exp(1j * np.radians(ph))
+
+
+def test_several_phase_crossings_worst_in_both_orders():
+    f, t = turning([-8, -20])
+    found = gain_margins(f, t)
+    assert [m.gm_db for m in found] == pytest.approx([8, 8, 20], abs=1e-6)
+    assert all(a.freq < b.freq for a, b in zip(found, found[1:]))
+    worst = gain_margin(f, t)
+    assert worst.gm_db == pytest.approx(8, abs=1e-6)
+    assert worst.freq == pytest.approx(found[0].freq)
+    f, t = turning([-20, -8])
+    found = gain_margins(f, t)
+    assert [m.gm_db for m in found] == pytest.approx([20, 20, 8], abs=1e-6)
+    worst = gain_margin(f, t)
+    assert worst.gm_db == pytest.approx(8, abs=1e-6)
+    assert worst.freq == pytest.approx(found[2].freq)
+    assert worst.freq > 4e4
+
+
+def test_bad_loops_give_no_gain_margin():
+    with pytest.raises(LoopError, match="ends before"):
+        gain_margin(F, two_pole(F))
+    g = F[F < 1.5e3]
+    with pytest.raises(LoopError, match="ends before"):
+        gain_margin(g, three_pole(g))
+    bad = three_pole(F)
+    bad[200] = np.nan
+    with pytest.raises(LoopError, match="NaN"):
+        gain_margin(F, bad)
+    with pytest.raises(LoopError, match="shape"):
+        gain_margin(F, three_pole(F)[:-1])
+    with pytest.raises(LoopError, match="shape"):
+        gain_margin(np.stack([F, F]), np.stack([three_pole(F)] * 2))
+    with pytest.raises(LoopError, match="sign of T"):
+        gain_margin(F, -three_pole(F))
+
+
+def test_cli_gain_margin(tmp_path, twopole_raw):
+    raw = write_raw(tmp_path / "three.raw",
+                    {"frequency": F.astype(complex),
+                     "v(loopgain)": three_pole(F)}, plotname="AC Analysis")
+    rc, out = meas_cli("loop", raw, "--vector", "loopgain", "--name",
+                       "pm_deg", "--gm-name", "gm_db")
+    assert rc == 0, out
+    assert figure(out, "gm_db") == pytest.approx(20 * math.log10(2),
+                                                 abs=0.01)
+    # the worst of two files, in both orders
+    other = write_raw(tmp_path / "other.raw",
+                      {"frequency": F.astype(complex),
+                       "v(loopgain)": three_pole(F, a0=2.0)},
+                      plotname="AC Analysis")
+    for files in ([raw, other], [other, raw]):
+        rc, out = meas_cli("loop", *files, "--vector", "loopgain", "--name",
+                           "pm_deg", "--gm-name", "gm_db")
+        assert rc == 0, out
+        assert figure(out, "gm_db") == pytest.approx(20 * math.log10(2),
+                                                     abs=0.01)
+    # a two-pole loop never reaches -180 deg: no figure at all
+    rc, out = meas_cli("loop", twopole_raw, "--vector", "loopgain",
+                       "--name", "pm_deg", "--gm-name", "gm_db")
+    assert rc == 2 and out.startswith("Error: ") and " = " not in out, out
