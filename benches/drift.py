@@ -30,11 +30,16 @@ def main():
     first = top.op(start, top.settle(start))
     code, solution, _ = trim(top, start, first)
 
-    # that code at the row's supply, fast and low power, swept from 25 C
+    # that code at the row's supply, fast and low power, swept from 25 C:
+    # fast mode by a sweep of VDDA from the trimmed point, low power from an
+    # operating point of its own
     at = start.but(code=code)
-    modes = [at.but(supply=supply, fast=mode) for mode in (1, 0)]
+    fast = at.but(supply=supply)
+    point = (solution if supply == at.supply else
+             top.supplies(at, solution, [supply])[round(supply, 6)])
+    low = fast.but(fast=0)
     curves, sweeps = [], []
-    for mode, point in zip(modes, top.chain(modes, at, solution)):
+    for mode, point in ((fast, point), (low, top.op(low, top.settle(low)))):
         sweep = top.temperatures(mode, point, SPAN, STEP)
         temps = sorted(sweep)
         curves.append((temps, [sweep[t]["vref"] for t in temps]))

@@ -41,7 +41,7 @@ class Bench(Top):
     tkick = NEVER
 
     def _fixed(self, c, ramp=False):
-        lines = Top._fixed(c, ramp)
+        lines = super()._fixed(c, ramp)
         on, off = f"{self.tkick:.9g}", f"{self.tkick + 1e-9:.9g}"
         lines += [f"vk sk 0 pwl(0 0 {on} 0 {off} {c.supply:.6g})",
                   "rk sk kick 50",
@@ -133,19 +133,21 @@ def main():
                      "xkick vref kick kickb vdda vssa kicker",
                      "iinj vssa vref dc 0 ac 1"])
 
-    # dynamic part and the transistor kicks, at the corner
+    # dynamic part and the transistor kicks, at the corner, each mode from a
+    # settled transient of its own
     fast = Conditions(supply, 1, 16, temp, cload)
     fast_point = impedance(top, fast, top.settle(fast), "fast")
     low = fast.but(fast=0)
-    impedance(top, low, top.chain([low], fast, fast_point)[0], "lp")
+    low_point = impedance(top, low, top.settle(low), "lp")
 
-    # static part at 3.3 V, fast mode
+    # static part at 3.3 V, fast mode, reached by sweeps of temperature and
+    # supply
     at25 = fast.but(supply=3.3, temp=25.0)
-    point = top.chain([at25], fast, fast_point)[0]
+    point = top.move(fast, fast_point, at25)
     states = [at25.but(code=code) for code in range(CODES)]
     by_code = top.chain(states, at25, point)
     v25 = np.array([point["vref"] for point in by_code])
-    lp = top.chain([at25.but(fast=0)], at25, by_code[16])[0]
+    lp = top.move(low, low_point, at25.but(fast=0))
     ends = {code: quadratic(top.temperatures(states[code], by_code[code],
                                              SPAN, STEP))
             for code in (0, CODES - 1)}

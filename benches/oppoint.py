@@ -1,16 +1,33 @@
-"""Plain operating points of the analog top, for the trim, drift and loop benches.
+"""Plain operating points of the analog top, for the trim, drift, loop and
+model benches.
 
 A fresh `op` of the analog top needs nodesets near its working point. Each
-sample finds its own: a transient from zero through the start-up settles the
-circuit, and its last point gives the nodesets of a plain `op`. Other supplies,
-modes and codes are plain ops too, run one after another in one ngspice run
-from the nodesets of a solved point; where such a chain fails, each point is
-solved in a run of its own from the point before it. Temperature is swept by
-a dc sweep, each point from the one before. ngspice's fallback to a transient
-operating point voids a run, as does any error, a sweep cut short, or a point
-where the core does not conduct.
+mode (fast, low power, or fast bias with Cc_lp still in) settles in a
+transient of its own from zero through the start-up, and its last point gives
+the nodesets of a plain `op` in that mode: every net of the project's own
+subcircuits that a transistor touches and that a DC path joins to a supply, a
+pin or VREF at that point's voltages. Never a net that only resistors join (a
+resistor string's taps follow from its ends), one that only capacitors hold
+(pieces of extracted metal), or one that the mode leaves open between
+switches that are off.
+
+Each npn13G2 starts the op with its junctions at zero (SPICE's off, a
+starting guess that leaves the solution as it is), not from the junction
+voltages that ngspice's VBIC takes by default. From that default start, with
+hbt_wcs between about 106 and 125 C, the quasi-saturation branch of the kit's
+npn13G2 locks Newton into a two-cycle, even for one device with every
+terminal on a source; gmin and source stepping from the failed iterate then
+end in nan, and from a fresh start they lose the core's working state.
+
+Other codes are plain ops in one run, from the nodesets of the nearest code
+solved. Other supplies and temperatures are dc sweeps, each point from the
+one before, with every control pin a share of VDDA. A mode never changes
+within a run. ngspice's fallback to a transient operating point voids a run,
+as does any error, a sweep cut short, or a point where the core does not
+conduct.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -26,37 +43,34 @@ NOMINAL = 1.2
 TRIM_BITS = 5
 CODES = 2 ** TRIM_BITS
 
-# nets that pin the working point: start-up, bias legs, mirror, collectors.
-# Never the dummies' trickle node, whose nodeset stalls the op when hot, nor
-# nets that a mode or a code switches between rails or moves by a step.
-NODESET_NETS = (
-    "vref xdut.vb xdut.out1 xdut.c1 xdut.nbias xdut.pbias xdut.run "
-    "xdut.xcore.c2 xdut.xcore.c3 xdut.xcore.d1 xdut.xcore.e1 xdut.xcore.e2 "
-    "xdut.xcore.e3 xdut.xcore.s1 xdut.xcore.s2 xdut.xcore.s3 xdut.xcore.s3m "
-    "xdut.xcore.s4 xdut.xcore.s4m xdut.xcore.vcas xdut.xstage2.ncl "
-    "xdut.xstage2.nhm xdut.xstage2.vhold xdut.xstart.enl xdut.xstart.nd "
-    "xdut.xstart.ndb xdut.xstart.ninj xdut.xstart.ns xdut.xstart.nsat "
-    "xdut.xstart.nsb xdut.xstart.nst xdut.xstart.rn xdut.xstart.s5 "
-    "xdut.xstart.s5m"
-).split()
-# nets that follow VDDA: a nodeset taken at one supply moves with it
-SUPPLY_NETS = (
-    "xdut.out1 xdut.pbias xdut.run xdut.xcore.d1 xdut.xcore.s1 xdut.xcore.s2 "
-    "xdut.xcore.s3 xdut.xcore.s3m xdut.xcore.s4 xdut.xcore.s4m "
-    "xdut.xstage2.ncl xdut.xstage2.nhm xdut.xstage2.vhold xdut.xstart.ninj "
-    "xdut.xstart.nd xdut.xstart.ns xdut.xstart.rn xdut.xstart.s5 "
-    "xdut.xstart.s5m"
-).split()
+# kit cells by how they conduct at DC: capacitors not at all, resistors
+# between their first two terminals, bipolars (with the VBIC device inside,
+# which starts the op off) among collector, base and emitter, MOS (d g s b)
+# between drain and source while on
+CAPACITOR_CELLS = ("cap_cmim", "cap_rfcmim")
+RESISTOR_CELLS = ("rppd", "rsil", "rhigh")
+BIPOLAR_CELLS = {"npn13g2": "qnpn13g2"}
+NMOS_CELLS = ("sg13_hv_nmos", "sg13_lv_nmos")
+PMOS_CELLS = ("sg13_hv_pmos", "sg13_lv_pmos")
+# a MOS conducts with more than this between its gate and the lower (NMOS)
+# or higher (PMOS) end of its channel: a switch's gate sits at a rail, a
+# device that carries current in weak inversion has 0.4 V or more
+ON_VOLTS = 0.3
+# a resistor this large (extraction's tie of a floating piece) holds nothing
+OPEN_OHMS = 1e12
 
 # step limits of the settling transient, tried in turn where one stalls
 SETTLE_STEPS = (50e-9, 20e-9, 10e-9)
 
-# a long step of a chain is halved at most this often
-HALVINGS = 4
+# steps of the dc sweeps that move supply and temperature
+SUPPLY_STEP = 0.05
 
-# nets printed at each point besides those
+# nets printed at each point besides the nodeset nets
 PRINTED_NETS = ("xdut.xcore.t4 xdut.xcore.t3 xdut.xcore.t2 xdut.xcore.t1 "
                 "xdut.xcore.t0").split()
+
+# nets that every solution must hold: Top.check reads them
+CHECKED_NETS = ("vref", "xdut.run", "xdut.xcore.e1")
 
 
 class PointError(Exception):
@@ -71,37 +85,185 @@ def _environment(name):
 
 
 class Conditions:
-    """What one point sets: supply, mode, trim code, temperature, load."""
+    """What one point sets: supply, mode, trim code, temperature, load.
 
-    def __init__(self, supply, fast, code, temp, cload=0.0):
+    fast drives bf (the fast bias), ccs the small Miller capacitor's request,
+    which follows fast unless given: fast = 1 with ccs = 0 is the transition
+    state, fast bias with Cc_lp still in."""
+
+    def __init__(self, supply, fast, code, temp, cload=0.0, ccs=None):
         if not 0 <= code < CODES:
             raise PointError(f"trim code {code} out of range")
         self.supply = float(supply)
         self.fast = float(fast)
+        self.ccs = self.fast if ccs is None else float(ccs)
         self.code = int(code)
         self.temp = float(temp)
         self.cload = float(cload)
 
     def but(self, **changes):
+        """A copy with some settings changed; a new fast takes ccs with it
+        unless ccs is given too."""
         values = dict(supply=self.supply, fast=self.fast, code=self.code,
-                      temp=self.temp, cload=self.cload)
+                      temp=self.temp, cload=self.cload, ccs=self.ccs)
+        if "fast" in changes and "ccs" not in changes:
+            values["ccs"] = None
         values.update(changes)
         return Conditions(**values)
+
+    @property
+    def mode(self):
+        return {(1.0, 1.0): "fast", (0.0, 0.0): "low power",
+                (1.0, 0.0): "transition"}.get(
+                    (self.fast, self.ccs),
+                    f"bf {self.fast:.2f} ccs {self.ccs:.2f}")
 
     def pins(self):
         """Control pin levels as shares of VDDA; a trim switch closes while
         its bit is low."""
         levels = {"en": 1.0, "enb": 0.0, "bf": self.fast,
-                  "bfb": 1.0 - self.fast, "ccs": self.fast}
+                  "bfb": 1.0 - self.fast, "ccs": self.ccs}
         for bit in range(TRIM_BITS):
             levels[f"tb{bit}"] = float(1 - ((self.code >> bit) & 1))
         return levels
 
     def __str__(self):
-        mode = {1.0: "fast", 0.0: "low power"}.get(self.fast,
-                                                   f"mode {self.fast:.2f}")
-        return (f"{self.supply:.2f} V, {mode}, code {self.code}, "
+        return (f"{self.supply:.2f} V, {self.mode}, code {self.code}, "
                 f"{self.temp:g} C")
+
+
+# netlists: the project's own subcircuits and the nets that they drive
+
+def _spice_number(text):
+    found = re.match(r"^([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?",
+                     text.lower())
+    if not found:
+        raise PointError(f"{text!r} is not a number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, None: 1.0}
+    return float(found.group(1)) * scale[found.group(2)]
+
+
+def _cards(path):
+    """A SPICE file's lines, continuations joined, comments dropped, in
+    lower case as ngspice reads names."""
+    cards = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split(";")[0].split(" $ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise PointError(f"{path}: continuation before any line")
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    return [card.lower() for card in cards]
+
+
+def _element(card, where):
+    """(name, nodes, cell or None, value or None) of one card."""
+    tokens = card.split()
+    name, kind = tokens[0], tokens[0][0]
+    if kind == "x":
+        stop = next((k for k, t in enumerate(tokens[1:]) if "=" in t),
+                    len(tokens) - 1)
+        plain = tokens[1:1 + stop]
+        if not plain:
+            raise PointError(f"{where}: {name} has no subcircuit")
+        return name, plain[:-1], plain[-1], None
+    if kind in "crlvibeg":
+        count = 4 if kind in "eg" else 2
+        if len(tokens) < count + 1:
+            raise PointError(f"{where}: {name} has too few nodes")
+        value = tokens[count + 1] if len(tokens) > count + 1 else None
+        return name, tokens[1:1 + count], None, value
+    if kind == "m":
+        return name, tokens[1:5], tokens[5] if len(tokens) > 5 else None, \
+            None
+    raise PointError(f"{where}: element {name} of a kind this parser does "
+                     f"not read")
+
+
+def subcircuits(paths):
+    """{name: (ports, [element, ...])} of every .subckt in the files."""
+    cells = {}
+    for path in paths:
+        current = None
+        for card in _cards(path):
+            if card.startswith(".subckt"):
+                tokens = card.split()
+                ports = [t for t in tokens[2:] if "=" not in t]
+                current = (tokens[1], ports, [])
+                cells[tokens[1]] = current[1:]
+            elif card.startswith(".ends"):
+                current = None
+            elif card.startswith("."):
+                continue
+            elif current is not None:
+                current[2].append(_element(card, f"{path} ({current[0]})"))
+    return cells
+
+
+def placed_elements(cells, dut):
+    """Every element below the bench's instances of the project's own
+    subcircuits, with hierarchical node names: [(path, nodes, cell or
+    None, value or None), ...]."""
+    found = []
+
+    def walk(prefix, cell, ports):
+        formal, elements = cells[cell]
+        mapping = dict(zip(formal, ports))
+        for name, nodes, sub, value in elements:
+            full = [mapping.get(n, n if n == "0" else f"{prefix}.{n}")
+                    for n in nodes]
+            if sub in cells:
+                if len(full) != len(cells[sub][0]):
+                    raise PointError(f"{prefix}.{name}: {len(full)} nodes "
+                                     f"on {sub}, which has "
+                                     f"{len(cells[sub][0])} ports")
+                walk(f"{prefix}.{name}", sub, full)
+            else:
+                found.append((f"{prefix}.{name}", full, sub, value))
+
+    for card in dut:
+        name, nodes, cell, _ = _element(card.lower(), "bench")
+        if cell in cells:
+            walk(name, cell, nodes)
+    return found
+
+
+def _links(element, levels):
+    """Groups of nodes that one element joins at DC, at the node voltages
+    in levels (a MOS whose gate or ends have no level counts as on)."""
+    path, nodes, cell, value = element
+    kind = path.split(".")[-1][0]
+    if cell is None:
+        if kind == "c":
+            return []
+        if kind == "r" and value and "=" not in value:
+            if _spice_number(value) >= OPEN_OHMS:
+                return []
+        return [nodes[:2]]
+    if cell in CAPACITOR_CELLS:
+        return []
+    if cell in RESISTOR_CELLS:
+        return [nodes[:2]]
+    if cell in BIPOLAR_CELLS:
+        return [nodes[:3]]
+    if cell in NMOS_CELLS or cell in PMOS_CELLS:
+        drain, gate, source = nodes[:3]
+        try:
+            ends = (levels[drain], levels[source])
+            if cell in NMOS_CELLS:
+                on = levels[gate] - min(ends) > ON_VOLTS
+            else:
+                on = max(ends) - levels[gate] > ON_VOLTS
+        except KeyError:
+            on = True
+        return [[drain, source]] if on else []
+    raise PointError(f"{path}: kit cell {cell} has no entry in oppoint.py's "
+                     f"tables of how cells conduct")
 
 
 class Top:
@@ -122,6 +284,58 @@ class Top:
             "trabrok_analog"])
         self.includes = list(includes)
         self.runs = 0
+        files = ([self.netlist, ROOT / "ip" / "trabrok_analog.sp"] +
+                 [ROOT / path for path in self.includes])
+        self.elements = placed_elements(subcircuits(files), self.dut)
+        self.bipolars = [f"q.{path}.{BIPOLAR_CELLS[cell]}"
+                         for path, _, cell, _ in self.elements
+                         if cell in BIPOLAR_CELLS]
+        # hierarchical nets with a DC path at some bias, and VREF; those
+        # that a transistor or a source touches take nodesets
+        joined, touched = set(), set()
+        for element in self.elements:
+            for group in _links(element, {}):
+                joined.update(group)
+            if element[2] not in CAPACITOR_CELLS + RESISTOR_CELLS and (
+                    element[2] is not None or
+                    element[0].split(".")[-1][0] not in "crl"):
+                touched.update(element[1])
+        self.nets = sorted(net for net in joined
+                           if "." in net or net == "vref")
+        self.touched = touched & set(self.nets)
+        for net in CHECKED_NETS:
+            if net not in self.nets:
+                raise PointError(f"{net} is not a net of the bench")
+
+    def floating(self, c, solution):
+        """The nets that no DC path joins to a net of the bench (a supply,
+        a pin, VREF) at c's pin levels and the solution's voltages: nets
+        left open between switches that are off."""
+        levels = dict(solution)
+        levels.update({pin: share * c.supply
+                       for pin, share in c.pins().items()})
+        levels.update({"vdda": c.supply, "vssa": 0.0, "0": 0.0})
+        parent = {}
+
+        def root(net):
+            while parent.setdefault(net, net) != net:
+                parent[net] = parent[parent[net]]
+                net = parent[net]
+            return net
+
+        for element in self.elements:
+            for group in _links(element, levels):
+                for net in group[1:]:
+                    parent[root(net)] = root(group[0])
+        anchored = {root(net) for net in parent if "." not in net}
+        return {net for net in self.nets if root(net) not in anchored}
+
+    def nodeset_nets(self, c, solution):
+        """The nets that a point in c's mode takes nodesets of, given a
+        solution in that mode."""
+        skip = self.floating(c, solution)
+        return [net for net in self.nets
+                if net in self.touched and net not in skip]
 
     # decks
 
@@ -135,44 +349,45 @@ class Top:
         lines += sources
         lines += self.dut
         lines += [f"cl vref vssa {c.cload:.6g}"]
-        lines += [f".nodeset v({node})={volts:.6f}"
-                  for node, volts in sorted(nodesets.items())
-                  if node in NODESET_NETS]
+        wanted = self.nodeset_nets(c, nodesets) if nodesets else []
+        missing = [node for node in wanted if node not in nodesets]
+        if missing:
+            raise PointError(f"the solution that gives the nodesets lacks "
+                             f"{', '.join(missing)}")
+        lines += [f".nodeset v({node})={nodesets[node]:.6f}"
+                  for node in wanted]
         lines += [".options reltol=1e-4 method=gear",
                   ".control",
                   "set num_threads=1",
                   f"option temp={c.temp:g}"]
         if bounded:
-            # classic gmin and source stepping, ten steps each, and no
-            # transient operating point: a failed op ends in seconds
+            # a plain Newton solve from the nodesets, with every npn13G2
+            # starting off; classic gmin and source stepping, ten steps each,
+            # where it fails; no transient operating point
             lines.append("optran 1 10 10 0 10u 0")
+            lines += [f"alter @{q}[off]=1" for q in self.bipolars]
         lines += control
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    @staticmethod
-    def _fixed(c, ramp=False):
-        """Supply, and each control pin through 1 kohm from a source."""
-        def level(volts, start=0.0):
-            return (f"pwl(0 {start:.6g} 1u {volts:.6g})" if ramp
-                    else f"{volts:.6g}")
-
+    def _fixed(self, c, ramp=False):
+        """Supply, and each control pin through 1 kohm from a share of VDDA,
+        so that a sweep of VDDA moves the pins with it."""
+        level = (f"pwl(0 1e-6 1u {c.supply:.6g})" if ramp
+                 else f"{c.supply:.6g}")
         # VDDA's ramp starts at 1 uV: with every source at exactly 0 V the
         # first operating point of some mismatch samples is singular
-        lines = [f"vdda vdda 0 {level(c.supply, start=1e-6)}"]
+        lines = [f"vdda vdda 0 {level}"]
         for pin, share in c.pins().items():
-            lines.append(f"v{pin} s{pin} 0 {level(share * c.supply)}")
+            lines.append(f"e{pin} s{pin} 0 vdda 0 {share:.6g}")
             lines.append(f"r{pin} s{pin} {pin} 1k")
         return lines
 
     @staticmethod
     def _alter(c):
-        """Control lines that move the fixed sources to c."""
-        lines = [f"alter vdda dc={c.supply:.6g}"]
-        for pin, share in c.pins().items():
-            lines.append(f"alter v{pin} dc={share * c.supply:.6g}")
-        lines.append(f"option temp={c.temp:g}")
-        return lines
+        """Control lines that move the pins to c's code, at its mode."""
+        return [f"alter e{pin} gain={share:.6g}"
+                for pin, share in c.pins().items()]
 
     # runs
 
@@ -192,6 +407,8 @@ class Top:
             raise PointError(f"{path.name}: ngspice fell back to a transient "
                              f"operating point")
         for line in log.splitlines():
+            if re.search(r"\bnan\b", line, re.I):
+                raise PointError(f"{path.name}: {line.strip()}")
             if not re.match(r"\s*error|.*\bfailed\b", line, re.I):
                 continue
             # stepping that fails on the way to a converged op is no fault
@@ -205,10 +422,12 @@ class Top:
         raw.unlink(missing_ok=True)
         return raw
 
-    @staticmethod
-    def _save():
-        nets = NODESET_NETS + PRINTED_NETS
-        return "save " + " ".join(f"v({node})" for node in nets) + " i(vdda)"
+    def _listed(self, verb, per_line=16):
+        """Control lines that save or print every net and VDDA's current."""
+        names = [f"v({net})" for net in self.nets + [
+            n for n in PRINTED_NETS if n not in self.nets]] + ["i(vdda)"]
+        return [f"{verb} " + " ".join(names[k:k + per_line])
+                for k in range(0, len(names), per_line)]
 
     @staticmethod
     def _points(raw):
@@ -226,16 +445,17 @@ class Top:
         return [float(x.real) for x in plot.scale], points
 
     def settle(self, c, stop=12e-6):
-        """A transient from zero through the start-up; its last point.
+        """A transient from zero through the start-up in c's mode; its last
+        point.
 
         A stall ("timestep too small") depends on the step history, so a run
         that fails is tried again with a shorter step limit, twice at most."""
         raw = self._raw("settle")
         for limit in SETTLE_STEPS:
-            control = [self._save(),
-                       f"tran {limit:.6g} {stop:.6g} {stop - 0.1e-6:.6g} "
-                       f"{limit:.6g}",
-                       f"write {raw.name}"]
+            control = self._listed("save") + [
+                f"tran {limit:.6g} {stop:.6g} {stop - 0.1e-6:.6g} "
+                f"{limit:.6g}",
+                f"write {raw.name}"]
             try:
                 self._run(self._deck(c, self._fixed(c, ramp=True), {},
                                      control, bounded=False), "settle")
@@ -248,10 +468,11 @@ class Top:
         return point
 
     def op(self, c, nodesets, analyses=()):
-        """A plain op from nodesets, then any further analyses in one run.
+        """A plain op from nodesets taken in c's mode, then any further
+        analyses in one run.
 
-        Returns every node voltage of the operating point."""
-        control = ["op", "print all"] + list(analyses)
+        Returns the voltage of every net at the operating point."""
+        control = ["op"] + self._listed("print") + list(analyses)
         log = self._run(self._deck(c, self._fixed(c), nodesets, control),
                         "op")
         point = _values(log)
@@ -259,53 +480,37 @@ class Top:
         return point
 
     def chain(self, states, origin, solution):
-        """Plain ops at each state, those at one supply together in one run
-        from the nodesets of the solution at origin (moved to that supply);
-        where a run fails, each of its states in a run of its own from the
-        point before it, through midpoints of supply, mode and temperature
-        where a step is too long.
+        """Plain ops at each state, all in one run from the nodesets of the
+        solution at origin; the states differ from origin in their code
+        alone. Where that run fails, each state in a run of its own from
+        the one before it.
 
         Returns the solution at each state."""
+        for state in states:
+            if (state.supply, state.fast, state.ccs, state.temp) != (
+                    origin.supply, origin.fast, origin.ccs, origin.temp):
+                raise PointError(f"chain from {origin} to {state}: only the "
+                                 f"code may change")
+        try:
+            return self._chain(states, solution)
+        except PointError:
+            pass
         solutions = []
-        while len(solutions) < len(states):
-            group = [states[len(solutions)]]
-            while (len(solutions) + len(group) < len(states) and
-                   states[len(solutions) + len(group)].supply ==
-                   group[0].supply):
-                group.append(states[len(solutions) + len(group)])
+        for state in states:
             try:
-                found = self._chain(group, moved(solution, origin.supply,
-                                                 group[0].supply))
-            except PointError:
-                found = []
-                for state in group:
-                    solution = self._reach(origin, solution, state, HALVINGS)
-                    origin = state
-                    found.append(solution)
-            solutions += found
-            origin, solution = group[-1], found[-1]
+                solution = self._chain([state], solution)[0]
+            except PointError as err:
+                raise PointError(f"from {origin} to {state}: {err}") \
+                    from None
+            origin = state
+            solutions.append(solution)
         return solutions
 
-    def _reach(self, origin, solution, state, halvings):
-        try:
-            return self._chain([state], moved(solution, origin.supply,
-                                              state.supply))[0]
-        except PointError as err:
-            if halvings == 0 or origin.code != state.code:
-                raise PointError(f"from {origin} to {state}: {err}") from None
-        middle = origin.but(supply=(origin.supply + state.supply) / 2,
-                            fast=(origin.fast + state.fast) / 2,
-                            temp=(origin.temp + state.temp) / 2)
-        solution = self._reach(origin, solution, middle, halvings - 1)
-        return self._reach(middle, solution, state, halvings - 1)
-
     def _chain(self, states, nodesets):
-        nets = " ".join(f"v({node})"
-                        for node in NODESET_NETS + PRINTED_NETS)
         control = []
         for k, state in enumerate(states):
             control += self._alter(state)
-            control += ["op", f"echo point {k}", f"print {nets} i(vdda)"]
+            control += ["op", f"echo point {k}"] + self._listed("print")
         deck = self._deck(states[0], self._fixed(states[0]), nodesets,
                           control)
         log = self._run(deck, "chain")
@@ -323,29 +528,63 @@ class Top:
             solutions.append(point)
         return solutions
 
+    def _sweeps(self, c, nodesets, what, stops, step):
+        """dc sweeps of what ("temp" or "vdda") from c to each stop in one
+        run, in equal steps of at most step, each point from the one before;
+        {value: solution}."""
+        start = c.temp if what == "temp" else c.supply
+        control = self._listed("save")
+        raws = []
+        for n, stop in enumerate(stops):
+            if stop == start:
+                raise PointError(f"{what} sweep from {c} to {stop:g}: no "
+                                 f"step to take")
+            raw = self._raw(f"{what}{n}")
+            steps = max(1, math.ceil(abs(stop - start) / step - 1e-9))
+            signed = (stop - start) / steps
+            count = steps + 1
+            control += [f"dc {what} {start:.9g} {stop:.9g} {signed:.9g}",
+                        f"write {raw.name}"]
+            raws.append((raw, stop, count))
+        self._run(self._deck(c, self._fixed(c), nodesets, control), what)
+        out = {}
+        for raw, stop, count in raws:
+            values, solutions = self._points(raw)
+            if len(solutions) != count or abs(values[-1] - stop) > 1e-6:
+                raise PointError(f"{what} sweep from {c} to {stop:g}: "
+                                 f"{len(solutions)} of {count} points")
+            for value, solution in zip(values, solutions):
+                at = (c.but(temp=value) if what == "temp"
+                      else c.but(supply=value))
+                self.check(solution, at, f"{what} sweep point")
+                out[round(value, 6)] = solution
+        return out
+
     def temperatures(self, c, nodesets, stops, step):
         """dc temperature sweeps from c to each stop, each point from the one
         before. Returns {temperature: solution}."""
-        control = [self._save()]
-        raws = []
-        for n, stop in enumerate(stops):
-            raw = self._raw(f"temp{n}")
-            signed = step if stop >= c.temp else -step
-            control += [f"dc temp {c.temp:g} {stop:g} {signed:g}",
-                        f"write {raw.name}"]
-            raws.append((raw, stop, signed))
-        self._run(self._deck(c, self._fixed(c), nodesets, control), "temp")
-        out = {}
-        for raw, stop, signed in raws:
-            values, solutions = self._points(raw)
-            count = round((stop - c.temp) / signed) + 1
-            if len(solutions) != count or abs(values[-1] - stop) > 1e-6:
-                raise PointError(f"temperature sweep from {c} to {stop:g} C: "
-                                 f"{len(solutions)} of {count} points")
-            for value, solution in zip(values, solutions):
-                self.check(solution, c.but(temp=value), "temperature point")
-                out[round(value, 6)] = solution
-        return out
+        return self._sweeps(c, nodesets, "temp", stops, step)
+
+    def supplies(self, c, nodesets, stops, step=SUPPLY_STEP):
+        """dc sweeps of VDDA, with the pins as its shares, from c to each
+        stop, each point from the one before. Returns {supply: solution}."""
+        return self._sweeps(c, nodesets, "vdda", stops, step)
+
+    def move(self, c, solution, to, temp_step=5.0):
+        """The solution at to, from c's by a temperature sweep at c's supply
+        and then a supply sweep at to's temperature; c and to share mode and
+        code."""
+        if (c.fast, c.ccs, c.code) != (to.fast, to.ccs, to.code):
+            raise PointError(f"from {c} to {to}: only supply and temperature "
+                             f"may change")
+        if to.temp != c.temp:
+            solution = self.temperatures(c, solution, [to.temp],
+                                         temp_step)[round(to.temp, 6)]
+            c = c.but(temp=to.temp)
+        if to.supply != c.supply:
+            solution = self.supplies(c, solution,
+                                     [to.supply])[round(to.supply, 6)]
+        return solution
 
     @staticmethod
     def check(point, c, what):
@@ -377,12 +616,6 @@ def corner():
         raise PointError(f"corner temperature {temp} or supply {supply} "
                          f"not set")
     return temp, supply, cload
-
-
-def moved(solution, supply, to):
-    """A solution's nodesets for another supply."""
-    return {node: volts + (to - supply if node in SUPPLY_NETS else 0.0)
-            for node, volts in solution.items()}
 
 
 def _values(text):

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """trim: the code nearest 1.200 V in fast mode at 25 C and 3.3 V, then that
-code at 3.0, 3.3 and 3.6 V in both modes at 25 C, on plain operating
-points; VREF moves by tens of microvolts, smoothly, over that range."""
+code at 3.0, 3.3 and 3.6 V in both modes at 25 C, on plain operating points
+and sweeps of VDDA from them; VREF moves by tens of microvolts, smoothly,
+over that range."""
 
 from oppoint import NOMINAL, Conditions, Top, figure, run, trim
 
@@ -12,13 +13,18 @@ def main():
     first = top.op(start, top.settle(start))
     code, solution, by_code = trim(top, start, first)
 
-    # that code at 3.3, 3.0 and 3.6 V, fast and low power
+    # that code at 3.3, 3.0 and 3.6 V, fast and low power: each mode from a
+    # 3.3 V operating point of its own, the other supplies by sweeps of VDDA
     at = start.but(code=code)
-    states = [at.but(supply=supply, fast=mode)
-              for supply in (3.3, 3.0, 3.6) for mode in (1, 0)]
-    cases = [(state, point["vref"])
-             for state, point in zip(states, top.chain(states, at, solution))]
-    by_case = {(p.fast, p.supply): v for p, v in cases}
+    by_case = {}
+    for fast in (1, 0):
+        mode = at.but(fast=fast)
+        point = solution if fast else top.op(mode, top.settle(mode))
+        by_case[(float(fast), 3.3)] = point["vref"]
+        for supply, swept in top.supplies(mode, point, (3.0, 3.6)).items():
+            if supply in (3.0, 3.6):
+                by_case[(float(fast), supply)] = swept["vref"]
+    cases = list(by_case.items())
 
     figure("err_mv", max(abs(v - NOMINAL) for _, v in cases) * 1e3)
     figure("untrimmed_mv", (first["vref"] - NOMINAL) * 1e3)
