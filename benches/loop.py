@@ -1,14 +1,23 @@
 #!/usr/bin/env python3
 """loop: return ratio at the break between VREF and the core's divider, by
-double injection (voltage, then current), on plain operating points in fast
-and low-power mode at the corner's temperature, code 16."""
+double injection (voltage, then current), at code 16 and the corner's
+temperature and supply, in three states: fast mode, low power, and the
+transition state (fast bias with Cc_lp still in). Each state is a plain
+operating point from a transient of its own; each prints its phase margin,
+unity-gain frequency, gain margin and first pole."""
 
 import subprocess
 import sys
 
 from oppoint import ROOT, Conditions, PointError, Top, corner, figure, run
 
-AC = "ac dec 40 1 1g"
+# to 10 GHz, so that the phase crosses -180 deg within the sweep
+AC = "ac dec 40 1 10g"
+
+# tag: pin settings beside code 16; ccs follows bf unless given
+STATES = {"fast": dict(fast=1),
+          "lp": dict(fast=0),
+          "tr": dict(fast=1, ccs=0)}
 
 
 def injections(tag):
@@ -24,19 +33,19 @@ def main():
                    "xdut vref vfb en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 "
                    "vdda vssa trabrok_open",
                    "xkick vref vssa vdda vdda vssa kicker"])
-    fast = Conditions(supply, 1, 16, temp, cload)
-    point = top.op(fast, top.settle(fast), injections("fast"))
-    low = fast.but(fast=0)
-    top.op(low, top.chain([low], fast, point)[0], injections("lp"))
+    base = Conditions(supply, 1, 16, temp, cload)
+    for tag, pins in STATES.items():
+        state = base.but(**pins)
+        top.op(state, top.settle(state), injections(tag))
 
-    for tag, mode in (("fast", "fast"), ("lp", "lp")):
+    for tag in STATES:
         measured = subprocess.run(
             [sys.executable, "-m", "meas", "loop",
              str(top.workdir / f"loop_{tag}_v.raw"),
              str(top.workdir / f"loop_{tag}_i.raw"),
-             "--tian", "v(vfb)", "i(vinj)", "--name", f"pm_{mode}_deg",
-             "--freq-name", f"fu_{mode}_mhz", "--freq-scale", "1e-6",
-             "--pole-name", f"pole_{mode}_hz"],
+             "--tian", "v(vfb)", "i(vinj)", "--name", f"pm_{tag}_deg",
+             "--freq-name", f"fu_{tag}_mhz", "--freq-scale", "1e-6",
+             "--gm-name", f"gm_{tag}_db", "--pole-name", f"pole_{tag}_hz"],
             cwd=ROOT, capture_output=True, text=True)
         sys.stdout.write(measured.stdout)
         if measured.returncode != 0:
