@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """drift: the code trimmed in fast mode at 25 C and 3.3 V, then 0 to 110 C at
-the row's supply in both modes; box-method drift on plain operating points."""
+the row's supply in both modes; box-method drift on plain operating points,
+and the largest difference between the modes' VREF over that span."""
 
 import os
 
@@ -58,6 +59,11 @@ def main():
     figure("code", code)
     figure("switch_share_pct", max(shares) * 100)
     figure("switch_share_move_pct", (max(shares) - min(shares)) * 100)
+    if curves[0][0] != curves[1][0]:
+        raise PointError("the two modes were swept over different "
+                         "temperatures")
+    figure("mode_offset_mv", max(abs(f - lp) for f, lp in zip(
+        curves[0][1], curves[1][1])) * 1e3)
     volts = curves[0][1]
     figure("vref_0c_mv", (volts[0] - volts[temps.index(25.0)]) * 1e3)
     figure("vref_110c_mv", (volts[-1] - volts[temps.index(25.0)]) * 1e3)
