@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """drift: the code trimmed in fast mode at 25 C and 3.3 V, then 0 to 110 C at
-the row's supply in both modes; box-method drift on plain operating points."""
+the row's supply in both modes; box-method drift on plain operating points,
+and the largest difference between the modes' VREF over that span."""
 
 import os
 
@@ -30,11 +31,16 @@ def main():
     first = top.op(start, top.settle(start))
     code, solution, _ = trim(top, start, first)
 
-    # that code at the row's supply, fast and low power, swept from 25 C
+    # that code at the row's supply, fast and low power, swept from 25 C:
+    # fast mode by a sweep of VDDA from the trimmed point, low power from an
+    # operating point of its own
     at = start.but(code=code)
-    modes = [at.but(supply=supply, fast=mode) for mode in (1, 0)]
+    fast = at.but(supply=supply)
+    point = (solution if supply == at.supply else
+             top.supplies(at, solution, [supply])[round(supply, 6)])
+    low = fast.but(fast=0)
     curves, sweeps = [], []
-    for mode, point in zip(modes, top.chain(modes, at, solution)):
+    for mode, point in ((fast, point), (low, top.op(low, top.settle(low)))):
         sweep = top.temperatures(mode, point, SPAN, STEP)
         temps = sorted(sweep)
         curves.append((temps, [sweep[t]["vref"] for t in temps]))
@@ -53,6 +59,11 @@ def main():
     figure("code", code)
     figure("switch_share_pct", max(shares) * 100)
     figure("switch_share_move_pct", (max(shares) - min(shares)) * 100)
+    if curves[0][0] != curves[1][0]:
+        raise PointError("the two modes were swept over different "
+                         "temperatures")
+    figure("mode_offset_mv", max(abs(f - lp) for f, lp in zip(
+        curves[0][1], curves[1][1])) * 1e3)
     volts = curves[0][1]
     figure("vref_0c_mv", (volts[0] - volts[temps.index(25.0)]) * 1e3)
     figure("vref_110c_mv", (volts[-1] - volts[temps.index(25.0)]) * 1e3)
