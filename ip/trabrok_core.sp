@@ -98,15 +98,16 @@ xmc3 pbias vcas c3 vssa sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7e-12 ad=1.7e-12 ps=1
 * stays still while vref moves; this trickle feeds that bias with the core off
 xmtc vcas enb vdda vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
 
-* mirror: 0.28 v of degeneration sets the match; wide enough that vsg leaves out1
-* 0.3 v of vds in low power (mode offset), small enough for a pole near 11 fu
+* mirror: 0.28 v of degeneration sets the match; w 32u l 2u, at the vsg of
+* w 16u l 1u, for output resistance: with out1 moving 0.39 v between modes at
+* ff, 110 c, l 1u gave a 1.46 mv mode offset and l 2u gives 0.75 mv, and a
+* quarter of the vth mismatch's variance. Its gate load no longer slows the
+* loop: the miller current enters at c2, not at out1
 * bulks on their sources: own wells, no body effect in the headroom
-xmm1 d1 d1 s1 s1 sg13_hv_pmos w=16u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=19.4u pd=19.4u
-xmm2 out1 d1 s2 s2 sg13_hv_pmos w=16u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=19.4u pd=19.4u
+xmm1 d1 d1 s1 s1 sg13_hv_pmos w=32u l=2u ng=2 as=5.44e-12 ad=5.44e-12 ps=35.4u pd=35.4u
+xmm2 out1 d1 s2 s2 sg13_hv_pmos w=32u l=2u ng=2 as=5.44e-12 ad=5.44e-12 ps=35.4u pd=35.4u
 * degeneration w 2u l 208u: 0.28 v at 10.6 ua on four times the area of
-* w 1u l 110u (0.85 to 0.43 mv sigma at vref). w 32u l 2u halves the vth
-* mismatch but its gate load with the doubled array slows the fast kick to
-* 219 ns at ss_cold, 5 pf; w 24u l 1.5u gives 203 ns
+* w 1u l 110u (0.85 to 0.43 mv sigma at vref)
 xrd1 vdda s1 vssa rppd w=2u l=208u
 xrd2 vdda s2 vssa rppd w=2u l=208u
 

@@ -463,7 +463,7 @@ def main():
     x1 = x
     x, bottom = mos_row(canvas, devices, x1, 0.0, [
         "xpd1", "xpd2", "xpd3", "xpd4", "xpd5", "xpd6", "xmp3", "xmp4", "xmnb",
-        ("xmm1", 8.0, 1), "xmm2", ("xmm1", 8.0, 1), "xmc3", "xmc1", "xmc2"])
+        ("xmm1", 16.0, 1), "xmm2", ("xmm1", 16.0, 1), "xmc3", "xmc1", "xmc2"])
     # the long trickle devices under that row; their gate tabs reach past its stubs
     xa, bottom = mos_row(canvas, devices, x1, bottom - 1.0, ["xmtd"], tab=8.0)
     xb, bottom = mos_row(canvas, devices, x1, bottom - 1.0, ["xmtc"], tab=8.0)
