@@ -10,7 +10,8 @@ Each case is a deck of its own, run as its own ngspice process, and stops
 when its VREF has had time to settle and hold: the 100 us ramp needs 160 us,
 the others 30 us. Each case prints t_start_us, the time from its last edge to
 VREF within 1.2 mV of its final value (held 5 us), which must lie within
-1.160 to 1.240 V; the row takes the worst. Any ngspice error, a missing
+1.160 to 1.240 V; the row takes the worst. On the 100 us ramp the core can
+settle before the ramp ends, which counts as 0 us. Any ngspice error, a missing
 figure or a VREF outside that range fails the bench.
 """
 
@@ -108,16 +109,18 @@ def main():
         sys.exit("startup: " + "; ".join(failed))
 
     for name, (_, _, edge, _) in plan.items():
+        # the slow ramp's start-up can end before the ramp does: 0 us
+        settled = ["--settled"] if name == "b" else []
         done = subprocess.run(
             [sys.executable, "-m", "meas", "settle", str(work / f"case_{name}.raw"),
              "--signal", "v(vref)", "--edge-time", f"{edge:g}", "--final",
              "--band", "1.2e-3", "--hold", "5e-6", "--expect", "1.16", "1.24",
-             "--name", "t_start_us", "--scale", "1e6"],
+             "--name", "t_start_us", "--scale", "1e6"] + settled,
             cwd=ROOT, capture_output=True, text=True)
         print(done.stdout, end="")
         if done.returncode != 0:
             sys.exit(f"startup: case {name}: settle measurement failed")
-    print(f"overshoot_v = {max(peaks):.6g}")
+    print(f"peak_v = {max(peaks):.6g}")
 
 
 if __name__ == "__main__":

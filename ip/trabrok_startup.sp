@@ -1,5 +1,5 @@
 * trabrok_startup
-.subckt trabrok_startup out1 vref vb c1 pbias run en vdda vssa
+.subckt trabrok_startup out1 vref vb c1 vcas pbias run en vdda vssa
 
 * sense: ns starts at vssa and rises once the ptat copy outruns the trickle
 * copy: the ptat leg's own device and degeneration, 5 ua at the working point
@@ -47,6 +47,12 @@ xmpu out1 rn vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.4e-12 ps=2
 * it stays off while disabled, when vref is pulled to vssa
 xminj vref rn ninj vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xminje ninj enl vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+
+* cascode gate: until the release, charge vcas's bypass at about 10 v/us, so
+* that the collectors are above vb before the injector lifts it; the core's
+* trickle alone took 6 us, and q1 and q2 saturated on the way
+xmvc vcas rn nvc vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmvce nvc enl vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 xw ns nsb rn nd run vssa trabrok_startup_wires
 .ends trabrok_startup
