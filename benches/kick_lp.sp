@@ -1,7 +1,7 @@
 kick_lp
 * 1 pf at 0 v joined to vref in low-power mode; recovery measured by meas settle
 
-.param cload=5p tkick=20u
+.param cload=5p tkick=10u
 xpins en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa pins vdd={vdd} fast=0 code=16
 
 xdut vref en enb bf bfb ccs tb4 tb3 tb2 tb1 tb0 vdda vssa trabrok_analog
@@ -27,9 +27,9 @@ xkick vref kick kickb dis vdda vssa kicker
 set num_threads=1
 save v(vref) v(kick)
 run
-meas tran vref_before find v(vref) at=19.99u
-meas tran vref_end find v(vref) at=23.999u
-meas tran vref_min min v(vref) from=20u to=24u
+meas tran vref_before find v(vref) at=9.99u
+meas tran vref_end find v(vref) at=13.999u
+meas tran vref_min min v(vref) from=10u to=14u
 let step_mv = (vref_before - vref_min) * 1e3
 print step_mv
 write kick.raw v(vref) v(kick)
