@@ -444,9 +444,10 @@ class Top:
                 point[key] = float(value.real)
         return [float(x.real) for x in plot.scale], points
 
-    def settle(self, c, stop=12e-6):
+    def settle(self, c, stop=8e-6):
         """A transient from zero through the start-up in c's mode; its last
-        point.
+        point. The start-up settles within 3 us at every corner, so 8 us
+        leaves room for a slow mismatch sample.
 
         A stall ("timestep too small") depends on the step history, so a run
         that fails is tried again with a shorter step limit, twice at most."""
