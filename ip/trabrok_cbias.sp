@@ -14,10 +14,11 @@ xrd5b s5m s5 vssa rppd w=1u l=110u
 xmd1 vcas vcas nd vssa sg13_hv_nmos w=20u l=0.5u ng=4 as=4.25e-12 ad=3.4e-12 ps=28u pd=25u
 xmd2 nd nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
-* bypass: the stack's 40 kohm with 2 pf puts vcas's pole near 2 mhz, so
-* the cascode gates stay still above it and the compensation current into
-* c2 reaches out1 whole
-xcb vcas vssa cap_cmim w=36.5u l=36.5u
+* bypass: a kick swings c2, and through the cascodes' gate capacitance
+* vcas; 2 pf let it dip 1.3 mv and recover over the stack's 100 ns, which
+* kept vref about 1 mv off for as long (an ideal vcas took the fast kick at
+* ss_cold from 105 to 69 ns); 4 pf holds the dip near 0.4 mv
+xcb vcas vssa cap_cmim w=51.6u l=51.6u
 
 xw vcas nd s5 vssa trabrok_cbias_wires
 .ends trabrok_cbias

@@ -43,10 +43,16 @@ xmd2n run ndb vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps
 * until the release: hold the second stage off and lift vref
 * the pull-up is wide: during a 1 us supply ramp it must outrun the miller capacitors
 xmpu out1 rn vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.4e-12 ps=28u pd=14u
-* injector: about 50 ua, above divider, sink and core at the release point
-* it stays off while disabled, when vref is pulled to vssa
-xminj vref rn ninj vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
-xminje ninj enl vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+* injector, gated by the release: (vdda - vsg) / r, 37 to 67 ua over the
+* corners with vref at 0.6 v, above divider and sink at the release point; a
+* bare pmos gave 43 to 106 ua and lifted vref to 1.34 v at ff, 0 c, 3.6 v
+* enable switch: off while disabled, when vref is pulled to vssa
+xminje na enl vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+* 120 squares, about 31 kohm at tt: 51 ua at tt with vref at 0.6 v
+xrinj na ninj vssa rppd w=1u l=120u
+* w 4u l 1u: vsg about 1.55 v, so on a supply ramp it conducts only once
+* vdda has passed that; bulk on its source, no body effect
+xminj vref rn ninj ninj sg13_hv_pmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
 
 * cascode gate: until the release, charge vcas's bypass at about 10 v/us, so
 * that the collectors are above vb before the injector lifts it; the core's
