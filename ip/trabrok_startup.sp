@@ -43,10 +43,52 @@ xmd2n run ndb vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps
 * until the release: hold the second stage off and lift vref
 * the pull-up is wide: during a 1 us supply ramp it must outrun the miller capacitors
 xmpu out1 rn vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.4e-12 ps=28u pd=14u
-* injector: about 50 ua, above divider, sink and core at the release point
-* it stays off while disabled, when vref is pulled to vssa
-xminj vref rn ninj vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
-xminje ninj enl vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+
+* injector, gated by the release: (vdda - vsg) / r, 37 to 67 ua over the
+* corners with vref at 0.6 v (+-28%), above divider and sink at the release
+* point; a bare pmos gave 43 to 106 ua and lifted vref to 1.34 v at ff, 0 c, 3.6 v
+* enable switch: off while disabled, when vref is pulled to vssa; 0.15 v at 50 ua
+xminje na enl vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+* 120 squares, about 31 kohm at tt: 51 ua at tt with vref at 0.6 v
+xrinj na ninj vssa rppd w=1u l=120u
+* w 4u l 1u: vsg about 1.55 v, so on a supply ramp it conducts only once vdda
+* has passed that (w 10u l 0.5u, vsg near 1 v, lifted vref 37 mv higher at ff,
+* 0 c, 3.6 v for the same current); bulk on its source, no body effect
+xminj vref rn ninj ninj sg13_hv_pmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
+
+* release kick: from the release until run, out1 is pulled down from vdda until
+* a replica of the common source conducts, so the common source takes over
+* before divider and sink drain vref; the pull-up leaves out1 at vdda, and the
+* core alone slews it at about 0.6 v/us in low power, which let vref collapse
+* to 0.6 v after the release at ss, 0 c once the injector was defined
+* replica: the common source's length, 1/17.5 of its width; against the
+* trickle's device it trips at 10 to 25 ua of common-source current over the
+* corners, below what divider and sink draw (w 2u, 18 to 46 ua, lifted vref to
+* 1.247 v at ff, 0 c, 3.6 v)
+xmkr nkr out1 vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
+* the trickle's device, on only until run: no current once started
+xmkt nkr ndb vssa vssa sg13_hv_nmos w=0.3u l=100u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+* stop, then the window: released (rn) and run not yet high (ndb)
+xmks out1 nkr nk1 vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmkw1 nk1 rn nk2 vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmkw2 nk2 ndb nk3 vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+* limit: 14 to 32 ua over the corners (21 ua at ss, 0 c, 3.0 v)
+xmkl nk3 en vssa vssa sg13_hv_nmos w=1u l=10u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+
+* arming: no release while the injector is starved, below 2.0 to 2.6 v of vdda
+* over the corners, where the loop cannot hold vref: a release there let vref
+* run towards vdda (1.85 v on the 100 us supply ramp at ss, 110 c) until the
+* saturation detector caught it; ka is high once the injector's resistor drops
+* more than a vth against the leak, and is held high while released
+xmka ka ninj na vdda sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+* leak: the trickle's device, engaged only
+xmkc ka nsb vssa vssa sg13_hv_nmos w=0.3u l=100u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+xmkh ka nsb vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+* squares ka up
+xmkip kab ka vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+xmkin kab ka vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+* holds ns low while not armed, as xmoff does while disabled
+xmkf ns kab vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
 
 xw ns nsb rn nd run vssa trabrok_startup_wires
 .ends trabrok_startup
