@@ -10,8 +10,9 @@ Each case is a deck of its own, run as its own ngspice process, and stops
 when its VREF has had time to settle and hold: the 100 us ramp needs 160 us,
 the others 30 us. Each case prints t_start_us, the time from its last edge to
 VREF within 1.2 mV of its final value (held 5 us), which must lie within
-1.160 to 1.240 V; the row takes the worst. Any ngspice error, a missing
-figure or a VREF outside that range fails the bench.
+1.160 to 1.240 V; the row takes the worst. It also prints peak_v, the
+highest VREF of the four cases, for the start-up peak row. Any ngspice error,
+a missing figure or a VREF outside that range fails the bench.
 """
 
 import os
@@ -117,7 +118,7 @@ def main():
         print(done.stdout, end="")
         if done.returncode != 0:
             sys.exit(f"startup: case {name}: settle measurement failed")
-    print(f"overshoot_v = {max(peaks):.6g}")
+    print(f"peak_v = {max(peaks):.6g}")
 
 
 if __name__ == "__main__":
