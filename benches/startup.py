@@ -11,8 +11,9 @@ when its VREF has had time to settle and hold: the 100 us ramp needs 160 us,
 the others 30 us. Each case prints t_start_us, the time from its last edge to
 VREF within 1.2 mV of its final value (held 5 us), which must lie within
 1.160 to 1.240 V; the row takes the worst. On the 100 us ramp the core can
-settle before the ramp ends, which counts as 0 us. Any ngspice error, a missing
-figure or a VREF outside that range fails the bench.
+settle before the ramp ends, which counts as 0 us. It also prints peak_v, the
+highest VREF of the four cases, for the start-up peak row. Any ngspice error,
+a missing figure or a VREF outside that range fails the bench.
 """
 
 import os

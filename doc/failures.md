@@ -383,3 +383,127 @@ change by reading and hand analysis predicted the dip after a fast supply
 step and found no fault in headroom, matching, power-down or the ramps; the
 start-up overshoot at the ff_cold crossing stayed at 1.343 V (1.340 V
 before).
+
+## Supply rejection: compensation through the cascode
+
+The fourth attempt on the supply-rejection stretch row moves Cc and Cc_lp
+from out1 to Q2's collector c2, so their current reaches out1 through the
+cascode xmc2, and biases the cascode gate vcas from VSSA (trabrok_cbias: a
+copy of the PTAT leg into two NMOS diodes, 2 pF of bypass). out1 then follows
+VDDA through the common source's gate capacitance instead of holding on
+VREF. It meets the row at every corner (psrr bench, .ac on a plain operating
+point: 51.0 dB at tt, 43.8 dB at ss_hot in fast mode) and takes 147 mV off
+the first peak of a 0.2 V, 10 ns supply step (13.9 mV at tt). The failures
+met on the way are the entries below. Figures are `signoff sim` runs and
+scratch runs of the same benches, extracted core with the other blocks on
+their schematics, 5 pF unless stated.
+
+## Cc_lp's plate held on the cascode bias
+
+In the first cut, Cc_lp's free plate was held, while Cc_lp was out, at the
+node between cbias's two diodes, which sits at c2's voltage. In fast mode
+Cc_lp (3.46 pF) then joined VREF to that node and through the upper diode
+to vcas: the fast loop's phase rose by 270 deg between 100 kHz and 4 MHz
+with |T| near 20 dB, and its gain margin was 7.9 dB (tt).
+Fix: the plate is held by a follower of vcas at the cascodes' current
+density (xmrep, with a 2.3 uA sink from nbias), whose source VREF cannot
+drive back into vcas. W 6 um and not 8.8 um: its 2 V of drain-source voltage
+lowered its VGS about 15 mV against xmc2's.
+
+## Gain margin with fast bias and Cc_lp in
+
+With Cc 0.5 pF and Cc_lp 3.46 pF into c2, cascodes W 10 um and the common
+source L 0.5 um, the gain margins at tt were 7.9 dB fast, 7.4 dB low power
+and 5.0 dB in the transition state (fast bias with Cc_lp in). Above c2's
+pole (the cascode's gm over Cc, Cc_lp, the 256 collectors and wiring) the
+Miller current reaches out1 as a conductance from VREF, and with the common
+source it makes an undamped local resonance near 30 MHz; c2's pole falls
+furthest below it with fast bias and Cc_lp in. Tried, gain margins fast /
+low power / transition at tt:
+- common source L 1 um (0.35 pF more at out1): 10.7 / 10.7 / 6.5 dB;
+- and cascodes W 20 um (more gm at c2): 12.9 / 13.2 / 9.2 dB;
+- cascodes W 40 um and Cc_lp 2 pF: 14.3 / 15.6 / 12.3 dB (0 pF: 13.3 /
+  14.3 / 11.0 dB), Cc_lp 1.5 pF: 11.8 dB in the transition state at 0 pF;
+- a capacitor from out1 to VDDA raised the transition state's margin to
+  11.8 to 12.7 dB (0.25 to 2 pF) but slowed the fast kick: 1 pF gave 133 and
+  157 ns at tt and ss_hot against 103 and 120 ns without it, and 0.25 pF
+  154 ns at ss_hot with no load (108 ns without);
+- an RC of 20 kohm and 1 pF from out1 to VDDA gave 20 to 26 dB but fast
+  kicks of 192 and 232 ns (tt, ss_hot);
+- 5 or 10 kohm in series with Cc_lp: no gain (12.2 and 11.8 dB);
+- a fast sink of 35 fingers instead of 50: no gain (11.8 dB).
+Fix: cascodes W 40 um, common source L 1 um, Cc_lp 1.5 pF, and (entry
+below) the mirror W 32 um L 2 um, whose output resistance lowers out1's
+pole: 13.3 to 14.0 dB in the transition state at ss_cold and ss_hot.
+
+## Start-up with the cascode gate on its own bias
+
+With vcas biased from VSSA, its 2 pF bypass charged only from the core's
+0.7 uA trickle, about 0.35 V/us, so the cascodes held Q1's and Q2's
+collectors near 1 V for 6 us while the injector lifted VREF to 1.88 V. Q1
+and Q2 saturated, and the core came up only when the PTAT copy finally
+lifted vcas: at ss_cold the start-up took 6.9 us and peaked at 1.78 V, and
+the whole-circuit bench at tt still had VREF at 1.63 V at its kick. That
+bench's first run stopped with "timestep too small" in the kit buffer on
+RST_N at 1.95 us, while the core was in that state; with the start-up
+mended it runs.
+Fix: trabrok_startup charges vcas (xmvc, about 10 V/us) until the release.
+The core now settles within 2.6 us of the ramp at every corner (low power,
+1 us ramp).
+
+## Mode offset grew with temperature
+
+With the common source at L 1 um, the mirror's output device kept 0.48 V of
+drain-source voltage in low power at ff, 110 C, 3.6 V, but VREF still
+differed by 1.46 mV between the modes there (0.56 mV at 0 C): out1 moves
+0.39 V between the modes, and the first stage's gain from VB to out1 fell to
+267 at 110 C, set by the mirror's output resistance (W 16 um, L 1 um).
+Removing the start-up's pull-up or the core's power-down switch from out1
+changed nothing, so it was not leakage.
+Fix: the mirror at W 32 um, L 2 um, the same VSG: 0.75 mV at 110 C and
+0.29 mV at 0 C.
+
+## Model fault too weak for the new loop
+
+The Miller capacitor at a quarter of its area (0.125 pF), the model fault of
+the earlier design, no longer fails the model's fast recovery: 166.7 ns
+predicted and 173.5 ns on transistors at tt, against the 200 ns row. Cc
+landed on out1 instead of c2 gave 120.9 ns.
+Fix: the fault is now a decimal slip in Cc's width (1.83 um instead of
+18.3 um, 0.05 pF): 228.7 ns predicted, 235.2 ns on transistors at tt.
+
+## A 1 mV bump about 100 ns after the fast kick
+
+With Cc 0.5 pF into c2, the fast kick's recovery hung on a bump of 1.0 to
+1.4 mV near 100 ns, just at the 1.2 mV band: kick_fast took 111 ns at ss_hot
+with no load and 72 ns with 5 pF, and the model, whose fitted response put
+the same bump a little higher, predicted 118 ns at ss_cold against 65 ns on
+transistors (model_agreement 81%, a clean-clone CI run that ended SIGNOFF
+FAIL on that row alone). Scratch kicks at ss_cold and ss_hot with no load,
+saving the bias nets, found three parts:
+- vcas: the kick swings c2 and, through the W 40 um cascodes' gate
+  capacitance, dipped vcas by 1.3 mV, which recovered over the stack's
+  100 ns (an ideal source on vcas: 69 ns instead of 105 ns at ss_cold);
+  4 pF of bypass instead of 2 pF: 55 ns;
+- Cc itself: 0.75 pF left a 1.5 mV bump, 0.5 pF 1.0 mV, 0.35 pF 0.25 mV
+  (69 ns at ss_cold), with 58.7 deg of fast phase margin left at ff_hot;
+- the PTAT leg: q3's base is VB, so the kick moved pbias by 20 mV and the
+  sinks' bias nbias by 1.8 mV. 1 to 4 pF from pbias to VDDA took them to
+  1 and 0.2 mV and the kick at ss_hot from 89 to 76 ns, but delayed the
+  start-up's release, which copies pbias, and VREF overshot to 1.44 V at
+  ff_cold and 1.48 V at ss_cold with 1 pF (1.76 V with 4 pF, 1.22 V
+  without). Dropped. Filtering only the cascode bias copy's gate
+  (500 kohm, 2 pF) let vcas sag after the release, c2 fell below VB at
+  ss_cold, and the kick took 92 ns; 4.6 pF on nbias alone changed nothing
+  (85 ns).
+Fix: vcas bypass 4 pF and Cc 0.35 pF, 85 and 89 ns at ss_cold and ss_hot
+with no load, where a residual ring of 1.3 to 1.6 mV near 80 ns sets the
+time.
+
+## Start-up overshoot with a defined injector
+
+With the injector's current set by 120 squares of rppd in its source
+(37 to 67 uA over the corners), the start-up from a 1 us ramp peaked at
+1.212 V at tt, 1.213 V at ss_cold and 1.224 V at ff_cold (scratch runs of
+the startup bench's case a). 160 squares raised the ff_cold peak to 1.323 V
+(the release came later against the weaker injector).
