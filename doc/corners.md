@@ -62,7 +62,8 @@ fast kick at most 200 ns. Every run that gave a figure meets them. Open:
   transient benches at ss_hot run (start-up and kick above), and the kick
   settles, but 196.9 ns leaves 3 ns to the limit. Listed, not mended.
 - ff_cold, start-up: VREF peaks at 1.340 V on the way up (1.218 to 1.254 V at
-  the other crossings). No row bounds the start-up overshoot; listed.
+  the other crossings). No row bounds the start-up overshoot; listed. Mended
+  since: see "Start-up with a defined injector" below.
 
 Times of a run: loop 22 to 28 s, startup 2.4 to 3.2 minutes, kick_fast at
 one load 2.8 to 3.7 minutes. The first start-up run at ff_cold was stopped
@@ -87,3 +88,43 @@ coupling of the edge; VREF then returns with the loop.
 
 kick_fast at ss_hot: 191.9 ns with no load and 196.9 ns with 5 pF, within
 the 200 ns of the row.
+
+## Start-up with a defined injector
+
+Runs of commit 086649f (injector set by 120 squares of rppd in its source,
+release kick, arming), on the drawn core's extraction (with the schematic's
+selft=0, `make extract`) and the schematic of the second stage, start-up and
+decap; bench startup (four cases, 5 pF), run as `signoff sim
+signoff/trabrok.toml startup --corner NAME` at the CI corners and `signoff
+sim corners/crossings.toml startup --corner NAME` at the crossings. The
+injector's current is from a DC deck of the injector alone (enable switch,
+resistor and PMOS, gate and enable at VSSA, drain held at 0.6 V and 1.2 V) and
+from the bench's case c with a 0 V source in series with the injector's drain
+(largest current over the case).
+
+| corner | start-up a / b / c / d (us) | start-up peak of VREF (V) | injector at 0.6 / 1.2 V, DC (uA) | injector, largest in case c (uA) |
+|---|---|---|---|---|
+| tt | 1.54 / 0.41 / 2.20 / 1.44 | 1.208 | 51.1 / 49.1 | 51.2 |
+| ss_cold | 2.22 / 0.52 / 3.01 / 1.95 | 1.214 | 39.5 / 38.0 | 39.5 |
+| ss_hot | 2.21 / 0.54 / 3.01 / 1.91 | 1.218 | 37.4 / 35.5 | 37.5 |
+| ff_hot | 1.23 / 0.33 / 1.72 / 1.12 | 1.203 | 62.5 / 60.0 | 62.8 |
+| ff_cold | 0.97 / 0.31 / 1.56 / 1.10 | 1.203 | 66.7 / 64.4 | 67.0 |
+| ff_hot_3v0 | 1.41 / 0.30 / 1.95 / 1.30 | 1.204 | 47.5 / 44.3 | 47.7 |
+| ss_rbcs | 1.32 / 0.30 / 1.95 / 1.33 | 1.219 | 52.0 / 50.5 | 52.0 |
+| ff_rwcs | 1.77 / 0.55 / 2.48 / 1.58 | 1.199 | 49.8 / 47.3 | 50.1 |
+
+Limits for comparison: start-up at most 50 us, start-up peak at most 1.26 V.
+The injector's current spreads from 37.4 to 66.7 uA at 0.6 V (+-28%); the
+bare PMOS before gave 43 to 106 uA. Its largest current is at ff_cold itself
+(ff, 0 C, 3.6 V, bcs rppd): 66.7 uA in the DC deck and 67.0 uA in the bench,
+above ff_hot's 62.5 and 62.8 uA, so the ff_cold run is the case with the high
+end of the injector's spread, and its peak, 1.203 V (case a 1.201 V, case c
+1.196 V), is the start-up peak there. The worst start is 3.01 us at ss_cold
+and ss_hot (4.8 and 3.5 us with the bare PMOS).
+
+The same commit, extracted core, 5 pF: top at ss_cold 180.6 ns and at ss_hot
+199.9 ns (179.6 and 199.5 ns before), kick_fast at ss_hot 192.3 ns with no
+load and 197.3 ns with 5 pF (191.9 and 196.9 ns before); idd at tt 117.8 uA in
+low power and 360.7 uA fast, unchanged. The start-up's new devices load out1
+and VREF: the fast kick is 0.3 to 1 ns slower, and at ss_hot the top row keeps
+0.1 ns of its 200 ns.

@@ -383,3 +383,64 @@ change by reading and hand analysis predicted the dip after a fast supply
 step and found no fault in headroom, matching, power-down or the ramps; the
 start-up overshoot at the ff_cold crossing stayed at 1.343 V (1.340 V
 before).
+
+## A defined injector slowed the start at ss_cold
+
+The start-up's injector, a bare PMOS, gave 43 to 106 uA over the corners and
+lifted VREF to 1.340 V at the ff_cold crossing (design review, "Start-up
+overshoot of 1.340 V at ff_cold"). Set by
+rppd in its source (PMOS W 4 um, L 1 um), 100 squares gave 45 uA at ss_cold
+and 74 uA at ff_cold: the peak at ff_cold fell to 1.239 V, but the slowest
+case at ss_cold took 9.3 us (4.8 us before), 150 squares (34 uA) did not
+settle within 30 us, and the top bench at ss_cold still had VREF at 0.58 V
+when its kick came at 5.6 us. Cause: the pull-up leaves out1 at VDDA, and
+after the release the core alone slews it through the Miller capacitors at
+about 0.6 V/us in low power while divider and sink drain VREF at about
+1 V/us; released below about 1.1 V, VREF falls to 0.5 to 0.6 V, where the
+core carries nanoamperes. The bare PMOS's 55 uA had carried VREF to 1.135 V
+by the release. A peak within 1.26 V at ff_cold needs at most about 77 uA
+there and a start within 5 us at ss_cold about 55 uA, a ratio of 1.4 against
+the 1.7 of the resistor's spread. A smaller capacitor on the sense node, a
+skewed first inverter and a doubled trickle each moved the release point at
+both ends alike.
+Fix: a release kick pulls out1 down from the release until run, until a
+replica of the common source conducts: 3.0 us at ss_cold and a peak of
+1.203 V at ff_cold with 120 squares (Crossings, "Start-up with a defined
+injector").
+
+## The injector's return repeated the collapse
+
+With the hysteresis at a third of the trickle, the injector returned after
+the collapse above, and the pull-up with it: out1 went back to VDDA each time
+and VREF cycled between 0.54 and 0.98 V every 1.25 us at ss_cold. A latch
+that kept the pull-up off after the first release started ss_cold in 4.8 us
+with 120 squares, but on the 100 us supply ramp releases at VDDA 1.4 to 1.8 V
+then left out1 free, and VREF ran to 1.81 V at ss_hot and 1.64 V at ff_hot.
+Holding the latch only while the injector conducted cured that, but at tt the
+same ramp cycled between release and injection from VDDA 1.55 to 2.4 V, and
+ngspice stopped there with "timestep too small" in an npn13G2.
+Fix: the hysteresis stays as it was, and the release kick above replaces the
+return.
+
+## A release below the loop's supply ran VREF towards VDDA
+
+On the 100 us supply ramp the injector set by rppd, alone or with the kick,
+was released at VDDA 1.4 to 1.6 V, below what the loop needs to hold 1.2 V;
+when the core came alive, VREF ran to 1.85 V at ss_hot and 1.63 V at ff_hot
+before the saturation detector restarted the core. The bare PMOS had passed
+the same ramp (1.218 V at ss_hot, 1.215 V at ff_hot) by the path its larger
+current took; no row bounded the peak then.
+Fix: arming: ns is held low until the injector's resistor drops more than a
+threshold, which needs 2.0 to 2.6 V of VDDA over the corners: 1.218 V at
+ss_hot and 1.203 V at ff_hot on that ramp.
+
+## Release kick too strong or too slow
+
+A replica of W 2 um against the trickle's device stopped the kick at 18 to
+46 uA of common-source current, and VREF reached 1.247 V at ff_cold. The
+same replica against half a trickle (L 200 um) with a W 0.5 um stop device,
+to load out1 less, reached 1.280 V at ff_cold, and ngspice stopped with
+"timestep too small" shortly after the release at ss_rbcs and ff_rwcs.
+Fix: a replica of W 4 um against the trickle's device, stopping at 10 to
+25 uA: 1.203 V at ff_cold.
+
