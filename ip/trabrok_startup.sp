@@ -61,10 +61,10 @@ xminj vref rn ninj ninj sg13_hv_pmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8
 * before divider and sink drain vref; the pull-up leaves out1 at vdda, and the
 * core alone slews it at about 0.6 v/us in low power, which let vref collapse
 * to 0.6 v after the release at ss, 0 c once the injector was defined
-* replica: the common source's length, 1/17.5 of its width; against the
-* trickle's device it trips at 10 to 25 ua of common-source current over the
-* corners, below what divider and sink draw (w 2u, 18 to 46 ua, lifted vref to
-* 1.247 v at ff, 0 c, 3.6 v)
+* replica: w 4u l 0.5u against the common source's 70u/1u, so it trips at
+* a small common-source current, below what divider and sink draw; at l 1u
+* (the common source's own density) the kick ran longer and vref peaked at
+* 1.238 v at ff, 0 c, 3.6 v against 1.202 v
 xmkr nkr out1 vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7u pd=8.7u
 * the trickle's device, on only until run: no current once started
 xmkt nkr ndb vssa vssa sg13_hv_nmos w=0.3u l=100u ng=1 as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
