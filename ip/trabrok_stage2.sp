@@ -30,10 +30,11 @@ xgip cs csb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=
 
 * miller capacitor into q2's collector: its current reaches out1 through the
 * cascode, so out1 is not tied to vref above the loop's bandwidth and the
-* supply no longer drives the common source through it. 0.35 pf: with
-* 0.5 pf and more the fast kick kept a 1 to 1.5 mv bump about 100 ns after
-* the kick, right at the 1.2 mv band
-xcc vref c2 cap_cmim w=15.3u l=15.3u
+* supply no longer drives the common source through it. 0.45 pf: the fast
+* kick's ring after its first overshoot is least there (0.5 to 1 mv near
+* 110 ns); 0.35 pf left 1.35 mv at 90 ns at tt, 0.25 pf more, and 0.5 pf
+* and up a bump of 1 to 1.5 mv near 100 ns
+xcc vref c2 cap_cmim w=17.3u l=17.3u
 
 * low-power capacitor, switched on its c2 side; in whenever cs is low. 1.5 pf
 * puts the low-power fu near 1.1 mhz; 3.5 pf gave 7 dB of gain margin with

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Generates doc/kick.png: VREF after the 1.2 pC kick in fast and low-power
-mode, 5 pF load, at tt and ss_cold, from the kick_fast and kick_lp runs of
+mode, 5 pF load, at tt and ss_hot, from the kick_fast and kick_lp runs of
 `signoff run signoff/trabrok.toml` (build/signoff/trabrok/spec/...).
 
     python3 doc/plots/kick.py [RUNS] [PNG]
@@ -36,14 +36,14 @@ def trace(path):
 def main(runs, png):
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for ax, bench, title, span in ((axes[0], "kick_fast", "fast mode", 400),
-                                   (axes[1], "kick_lp", "low-power mode", 1500)):
-        for corner in ("tt", "ss_cold"):
+                                   (axes[1], "kick_lp", "low-power mode", 600)):
+        for corner in ("tt", "ss_hot"):
             path = Path(runs) / bench / f"{corner}_cload_5e-12" / "kick.raw"
             t, dv = trace(path)
             ax.plot(t, dv, label=corner, lw=1)
         ax.axhspan(-1.2, 1.2, color="0.85", lw=0)
         ax.set_xlim(-50, span)
-        ax.set_ylim(-50, 12)
+        ax.set_ylim(-50, 25)
         ax.set_title(f"{title}, 5 pF", fontsize=9)
         ax.set_xlabel("time after the kick (ns)", fontsize=8)
         ax.tick_params(labelsize=7)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Generates doc/loop.png: the loop gain of the reference in fast and
-low-power mode, 5 pF load, at tt and ss_cold, from the loop bench's double
-injection in `signoff run signoff/trabrok.toml` (build/signoff/trabrok/spec/...).
+"""Generates doc/loop.png: the loop gain of the reference in fast mode, in
+low power and with fast bias and Cc_lp in, 5 pF load, at tt and ss_hot,
+from the loop bench's double injection in `signoff run
+signoff/trabrok.toml` (build/signoff/trabrok/spec/...).
 
     python3 doc/plots/loop.py [RUNS] [PNG]
 
@@ -32,10 +33,11 @@ def loop_gain(folder, mode):
 
 
 def main(runs, png):
-    fig, axes = plt.subplots(2, 2, figsize=(8, 4.6), dpi=100, sharex=True)
+    fig, axes = plt.subplots(2, 3, figsize=(10, 4.6), dpi=100, sharex=True)
     for column, (mode, title) in enumerate((("fast", "fast mode"),
-                                            ("lp", "low-power mode"))):
-        for corner in ("tt", "ss_cold"):
+                                            ("lp", "low-power mode"),
+                                            ("tr", "fast bias, Cc_lp in"))):
+        for corner in ("tt", "ss_hot"):
             folder = Path(runs) / "loop" / f"{corner}_cload_5e-12"
             f, gain = loop_gain(folder, mode)
             axes[0, column].semilogx(f, 20 * np.log10(np.abs(gain)), lw=1,

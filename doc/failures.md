@@ -485,8 +485,11 @@ saving the bias nets, found three parts:
   capacitance, dipped vcas by 1.3 mV, which recovered over the stack's
   100 ns (an ideal source on vcas: 69 ns instead of 105 ns at ss_cold);
   4 pF of bypass instead of 2 pF: 55 ns;
-- Cc itself: 0.75 pF left a 1.5 mV bump, 0.5 pF 1.0 mV, 0.35 pF 0.25 mV
-  (69 ns at ss_cold), with 58.7 deg of fast phase margin left at ff_hot;
+- Cc itself: at ss_cold with no load, 0.75 pF left a 1.5 mV bump, 0.5 pF
+  1.0 mV and 0.35 pF 0.25 mV (69 ns); but at tt with 5 pF, 0.35 pF left a
+  ring of -1.35 mV at 90 ns (95 ns), and the model, which put that ring a
+  little lower, predicted 71 ns (model_agreement 25.9% at tt, a second
+  clean-clone CI run); 0.25 pF took 112 to 119 ns;
 - the PTAT leg: q3's base is VB, so the kick moved pbias by 20 mV and the
   sinks' bias nbias by 1.8 mV. 1 to 4 pF from pbias to VDDA took them to
   1 and 0.2 mV and the kick at ss_hot from 89 to 76 ns, but delayed the
@@ -496,9 +499,9 @@ saving the bias nets, found three parts:
   (500 kohm, 2 pF) let vcas sag after the release, c2 fell below VB at
   ss_cold, and the kick took 92 ns; 4.6 pF on nbias alone changed nothing
   (85 ns).
-Fix: vcas bypass 4 pF and Cc 0.35 pF, 85 and 89 ns at ss_cold and ss_hot
-with no load, where a residual ring of 1.3 to 1.6 mV near 80 ns sets the
-time.
+Fix: vcas bypass 4 pF and Cc 0.45 pF: 66.9 ns at tt and 69.3 ns at
+ss_cold with 5 pF, 65.0 ns at ss_hot with no load (scratch kicks), with the
+ring after the first overshoot at 0.5 to 1 mV near 110 ns.
 
 ## Start-up overshoot with a defined injector
 
