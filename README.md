@@ -20,77 +20,97 @@ SystemVerilog synthesised to the kit's stdcells.
                                       | Q1 32 / Q2 256 npn13G2 units, R1, R2+trim |
                                       | degenerated PMOS mirror, NMOS cascodes,   |
                                       | PTAT leg, divider VREF -> VB              |
-                                      +------------- out1 ------------------------+
-                                                      |
-                                      trabrok_stage2: PMOS common source, Miller Cc,
-                                      switched Cc_lp, sink 65 uA (LP) / 315 uA (fast) --> VREF
-                                      trabrok_startup: release sense, saturation restart
+                                      +---- out1 ------- c2 ------- vcas ---------+
+                                             |           |           |
+                                             |           |   trabrok_cbias: PTAT copy into two
+                                             |           |   NMOS diodes, 4 pF bypass (VSSA-referred)
+                                             |           |
+                                      trabrok_stage2: PMOS common source, Miller Cc and
+                                      switched Cc_lp from VREF into c2 (through the cascode),
+                                      sink 65 uA (LP) / 315 uA (fast) --> VREF
+                                      trabrok_startup: release sense, defined injector,
+                                      release kick, arming, saturation restart, vcas charge
                                       trabrok_decap: 20 pF cap_cmim on VREF
 ```
 
 ## Results
 
-Figures from the CI run of commit da04669 (`.ci/run` on a clean clone, empty
+Figures from the CI run of commit c34412a (`.ci/run` on a clean clone, empty
 HOME): `signoff run signoff/trabrok.toml` at tt (3.3 V, 27 C), ss_cold
-(3.0 V, 0 C) and ff_hot (3.6 V, 110 C). The view is the drawn core's
-extraction (Magic, capacitance only, with the schematic's selft=0 on the npn
-array) together with the schematic of the second stage, start-up, decap,
-level shifters and the logic's gate netlist; signoff prints these rows as met
-"on the schematic" since those blocks are not drawn. The value is the worst
-over corners, supplies, loads and mismatch samples; the corner column says
-where it fell. Both configurations end in SIGNOFF PASS, and signoff/pending
-is empty.
+(3.0 V, 0 C), ss_hot (3.0 V, 110 C) and ff_hot (3.6 V, 110 C); drift and
+mode offset at tt, ss_cold and ff_hot, whose bench sweeps 0 to 110 C and both
+supplies itself. The view is the drawn core's extraction (Magic,
+capacitance only, with the schematic's selft=0 on the npn array) together
+with the schematic of the cascode bias, second stage, start-up, decap, level
+shifters and the logic's gate netlist; signoff prints these rows as met "on
+the schematic" since those blocks are not drawn. The value is the worst over
+corners, supplies, loads and mismatch samples; the corner column says where
+it fell. Both configurations end in SIGNOFF PASS, and signoff/pending is
+empty.
 
 | figure | limit | value | corner | view | run |
 |---|---|---|---|---|---|
-| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 179.6 ns (tt 150.1 ns) | ss_cold | extracted core | top |
-| accuracy after trim, 30 mismatch samples a corner (trim.err_mv) | <= 2.5 mV | 1.47 mV | ff_hot, sample 2 | extracted core | trim |
-| box drift, 0 to 110 C, both modes, 3.0 and 3.6 V (drift.ppm_per_c) | <= 50 ppm/C | 17.7 ppm/C | ff_hot, 3.6 V | extracted core | drift |
-| fast kick recovery, 0 to 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 178.9 ns | ss_cold, 5 pF | extracted core | kick_fast |
-| low-power kick recovery, 0 to 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 510.8 ns | ss_cold, 5 pF | extracted core | kick_lp |
-| phase margin, fast, 0 to 5 pF (loop.pm_fast_deg) | >= 45 deg | 66.3 deg | ff_hot, 5 pF | extracted core | loop |
-| phase margin, low power, 0 to 5 pF (loop.pm_lp_deg) | >= 45 deg | 83.7 deg | ff_hot, 5 pF | extracted core | loop |
-| supply current, fast (idd.fast_ua) | <= 700 uA | 360.7 uA | tt | extracted core | idd |
-| supply current, low power (idd.lp_ua) | <= 150 uA | 117.8 uA | tt | extracted core | idd |
-| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 4.8 us | ss_cold | extracted core | startup |
-| model against transistors, kick recovery, both modes (model.rec_err_pct) | <= 25% | 3.0% | ss_cold, fast | model and extracted core | model |
-| the model's own fast kick recovery (model.t_rec_fast_ns) | <= 200 ns | 173.4 ns (tt 147.2 ns) | ss_cold | model | model |
-| stretch: box drift (drift.ppm_per_c) | <= 30 ppm/C | 17.7 ppm/C | ff_hot, 3.6 V | extracted core | drift |
-| stretch: supply rejection at 100 kHz, fast (psrr.fast_100k_db) | >= 40 dB | 27.3 dB, missed | ss_cold | extracted core | psrr |
-| SPEED glitch on the return to low power (mode.glitch_lp_mv) | <= 400 mV | 238 mV | ff_hot | extracted core | mode |
-| VREF settled after SPEED to fast / to low power (mode.t_to_fast_us, t_to_lp_us) | <= 10 us | 1.73 / 2.86 us | tt / ss_cold | extracted core | mode |
-| VREF with VDDL absent: settled, code 16, low power (seq) | <= 50 us | 4.37 us | ss_cold | extracted core | seq |
+| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 75.1 ns (tt 66.7 ns) | ss_hot | extracted core | top |
+| accuracy after trim, 30 mismatch samples a corner (trim.err_mv) | <= 2.5 mV | 1.35 mV | ss_cold, sample 4 | extracted core | trim |
+| box drift, 0 to 110 C, both modes, 3.0 and 3.6 V (drift.ppm_per_c) | <= 50 ppm/C | 6.75 ppm/C | tt, 3.6 V | extracted core | drift |
+| fast kick recovery, 0 to 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 75.3 ns | ss_hot, 5 pF | extracted core | kick_fast |
+| low-power kick recovery, 0 to 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 117.6 ns | ss_hot, 5 pF | extracted core | kick_lp |
+| phase margin, fast, 0 to 5 pF (loop.pm_fast_deg) | >= 45 deg | 62.8 deg | ff_hot, 5 pF | extracted core | loop |
+| phase margin, low power, 0 to 5 pF (loop.pm_lp_deg) | >= 45 deg | 92.1 deg | ff_hot, 5 pF | extracted core | loop |
+| supply current, fast (idd.fast_ua) | <= 700 uA | 365.6 uA | tt | extracted core | idd |
+| supply current, low power (idd.lp_ua) | <= 150 uA | 122.9 uA | tt | extracted core | idd |
+| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 2.76 us | ss_cold | extracted core | startup |
+| model against transistors, kick recovery, both modes (model.rec_err_pct) | <= 25% | 13.6% | tt, low power | model and extracted core | model |
+| the model's own fast kick recovery (model.t_rec_fast_ns) | <= 200 ns | 70.4 ns (tt 67.8 ns) | ss_cold | model | model |
+| stretch: box drift (drift.ppm_per_c) | <= 30 ppm/C | 6.75 ppm/C | tt, 3.6 V | extracted core | drift |
+| stretch: supply rejection at 100 kHz, fast (psrr.fast_100k_db) | >= 40 dB | 44.3 dB | ss_hot | extracted core | psrr |
+| phase margin with fast bias and Cc_lp in (loop.pm_tr_deg) | >= 45 deg | 99.0 deg | tt, 5 pF | extracted core | loop |
+| gain margin: fast / low power / fast bias with Cc_lp in (loop.gm_*_db) | >= 10 dB | 15.3 / 16.1 / 13.2 dB | ss_cold, 0 pF | extracted core | loop |
+| mode offset, 0 to 110 C, 3.0 and 3.6 V (drift.mode_offset_mv) | <= 1 mV | 0.76 mV | ff_hot, 3.6 V | extracted core | drift |
+| start-up peak of VREF, four cases (startup.peak_v) | <= 1.26 V | 1.212 V | ss_hot | extracted core | startup |
+| stretch: first peak after a 0.2 V, 10 ns VDDA step, fast (supply_step.peak_up_mv) | <= 30 mV | 14.4 mV | ff_hot | extracted core | supply_step |
+| stretch: least supply rejection to 10 MHz, fast / low power (psrr.*_min_10m_db) | >= 20 dB | 19.6 dB, missed / 25.8 dB | ff_hot / ss_hot | extracted core | psrr |
+| SPEED glitch on the return to low power (mode.glitch_lp_mv) | <= 400 mV | 127 mV | ff_hot | extracted core | mode |
+| VREF settled after SPEED to fast / to low power (mode.t_to_fast_us, t_to_lp_us) | <= 10 us | 1.67 / 2.33 us | ss_hot / ff_hot | extracted core | mode |
+| VREF with VDDL absent: settled, code 16, low power (seq) | <= 50 us | 2.44 us | ss_cold | extracted core | seq |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | tt | RTL and gates, with the model | logic |
-| core alone: PTAT current at 25 C (core_ptat.i_ptat_ua, signoff/core.toml) | 8 to 12 uA | 9.48 to 11.45 uA | ss_cold / ff_hot | extracted core | core_ptat |
-| core: DRC, LVS (signoff/core.toml) | 0 errors, match | 0, 492 devices match | - | drawn core | drc, lvs |
+| core alone: PTAT current at 25 C, loop closed by the second stage (core_ptat.i_ptat_ua, signoff/core.toml) | 8 to 12 uA | 9.48 to 11.45 uA | ss_cold / ff_hot | extracted core | core_ptat |
+| core: DRC, LVS (signoff/core.toml) | 0 errors, match | 0, 491 devices and 17 ports match | - | drawn core | drc, lvs |
 | logic through the stock OpenROAD flow: setup / hold slack, slow and fast, 5% derate | >= 0 / >= 0 ns | 10.03 / 0.19 ns | slow / fast | routed gates | flow |
 | logic through the stock OpenROAD flow: routing and DRC violations | 0 | 0 | - | routed gates | flow |
 | planted faults caught (signoff faults) | 4 of 4 | 4 of 4 | as aimed | as aimed | faults |
 
-The faults are plate_holder_never_on (fails mode_glitch_lp),
-miller_cap_quarter (the model refitted on the faulted circuit predicts
-1131 ns at tt, so model_fast fails), en_sync_resets_low (fails the logic
+The rows on the transition state, gain margin, mode offset, start-up peak,
+supply step and supply-rejection band are the project's own, at the
+corners of the specification. The faults are plate_holder_never_on (fails
+mode_glitch_lp), miller_cap_width_slip (a decimal slip in the fast Miller
+capacitor's width: the model refitted on the faulted circuit predicts
+278 ns at tt, so model_fast fails), en_sync_resets_low (fails the logic
 bench) and trim_riser_on_next_track (a layout slip that LVS catches, in
-signoff/core.toml). The stretch row on supply rejection is missed; its
-three attempts are in doc/failures.md (one met it, at 55 to 61 dB, but
-slowed the fast kick at the ss_hot crossing to 203 ns and the recovery from
-fast supply steps, and was taken out). The model, its fit and its long runs are described in
+signoff/core.toml). The supply-rejection stretch row is met since the Miller
+capacitors feed Q2's collector through the cascode (doc/failures.md, "Supply
+rejection: compensation through the cascode"); the stretch row on the least
+rejection up to 10 MHz in fast mode is missed by 0.4 dB at ff_hot, at the
+band's top. The model, its fit and its long runs are described in
 doc/model.md, the IP for its users in doc/datasheet.md.
 
 The trim bench trims each sample by bisection at 25 C in fast mode and
 3.3 V, then reads that code at 3.0, 3.3 and 3.6 V in both modes. In the CI
-run the untrimmed VREF at code 16 has a sigma of 3.96 mV over the 30 samples
-of each corner and a mean of -0.6 mV at tt, +5.9 mV at ss_cold and -4.7 mV
-at ff_hot; the chosen codes span 9 to 24, one code is 1.73 mV, the codes
-reach -27.8 and +25.8 mV from code 16, and the mode offset is 0.48 to
-0.68 mV. The same seeds on the schematic gave a sigma of 5.36 mV (design
-review DR11: the rule that the codes cover the mean plus 4 sigma holds in the
-CI run and is marginal). The drift bench prints the closed trim switches'
-share of R2's voltage: at most 0.095% (tt). The loop bench gives the fast
-loop's unity-gain frequency: 2.4 MHz at ss_cold and 3.4 MHz at ff_hot. The
-drawn core is 1.70e5 um2 (signoff/core.toml, area of the drawn cell).
-Crossings of process, temperature, supply and passives, run once outside CI,
-are in doc/corners.md.
+run the untrimmed VREF at code 16 has a sigma of 5.23 mV over the 30 samples
+of each corner and a mean of -0.34 mV at tt, +6.23 mV at ss_cold and
+-4.47 mV at ff_hot; the chosen codes span 6 to 26, one code is 1.73 mV, the
+codes reach -27.2 to -28.4 and +25.4 to +26.5 mV from code 16 over the
+samples, and the mode offset at 25 C is 0.28 to 0.37 mV. The mean plus 4
+sigma (+27.17 mV at ss_cold, -25.37 mV at ff_hot) lies within every sample's
+reach, by 0.07 mV. The same seeds on the schematic (`signoff sim
+signoff/trabrok.toml trim --schematic`, outside CI) give a sigma of 5.68 mV,
+where the rule is missed by up to 1.8 mV (design review DR27, doc/corners.md).
+The drift bench prints the closed trim switches' share of R2's voltage: at
+most 0.095%. The loop bench gives the fast loop's unity-gain frequency: 6.6
+to 9.0 MHz over the corners and loads. The drawn core is 1.72e5 um2
+(signoff/core.toml, area of the drawn cell). Crossings of process,
+temperature, supply and passives, run once outside CI, are in
+doc/corners.md.
 
 ## Running
 
@@ -119,30 +139,42 @@ long runs, outside CI: `make model-fit` (the model bench at MODEL_CORNER,
 tt by default), then `make model-sweep` and `make model-train`
 (doc/model.md). `.ci/run` installs what CI needs and runs `make test`.
 
-On 8 cores the whole `.ci/run` took 18 minutes 16 seconds on commit a04c171
-(rows of `signoff run signoff/trabrok.toml` 878 seconds, its three faults'
-runs 145 seconds, signoff/core.toml about 30 seconds), with the same figures
-as the CI run of da04669 above. Earlier runs: 22 minutes 8 seconds on
-586faf6 and 31 minutes 5 seconds on 24e9d4c, before the transient benches
-moved to the KLU solver; 19 minutes 47 seconds on 5072742; 30 minutes 16
-seconds on da04669, which ran beside three other ngspice runs. Times of
-single runs in the CI run of a04c171, beside the other benches: top 228 to
-237 seconds a corner, model 155 seconds a corner, kick_lp 150 to 197 seconds
-and kick_fast 123 to 135 seconds a corner and load, startup 126 to 135
-seconds, seq 85 to 89 seconds, idd 86 seconds, psrr 59 to 70 seconds, flow
-48 seconds, logic 46 seconds, drift 41 to 45 seconds, mode 31 to 33 seconds,
-loop 24 to 30 seconds, one trim sample 21 to 57 seconds.
+On 8 cores the whole `.ci/run` took 26 minutes 12 seconds on commit c34412a
+at four corners (rows of `signoff run signoff/trabrok.toml` 1260 seconds,
+its three faults' runs 203 seconds, signoff/core.toml about 45 seconds), on
+an otherwise idle machine. The earlier design at three corners took 18
+minutes 16 seconds on a04c171. Times of single runs in the CI run of
+c34412a, from the first to the last file each run wrote, beside the other
+benches:
+
+| bench | runs | each run | all runs |
+|---|---|---|---|
+| trim | 90 (30 samples at three corners) | 44 to 90 s | 75.7 min |
+| top | 4 | 222 to 238 s | 15.4 min |
+| kick_lp | 8 (four corners, 0 and 5 pF) | 84 to 102 s | 12.1 min |
+| kick_fast | 8 | 65 to 83 s | 9.9 min |
+| loop | 8 | 50 to 74 s | 8.2 min |
+| startup | 4 (four cases in parallel) | 103 to 130 s | 8.1 min |
+| model | 2 (tt, ss_cold) | 186 to 204 s | 6.5 min |
+| drift | 6 (three corners, 3.0 and 3.6 V) | 63 to 68 s | 6.5 min |
+| seq | 4 | 91 to 100 s | 6.4 min |
+| supply_step | 4 | 74 to 77 s | 5.0 min |
+| mode | 4 | 41 to 45 s | 2.9 min |
+| psrr | 4 | 25 to 47 s | 2.2 min |
+| idd | 1 (tt) | 98 s | 1.6 min |
+| logic | 1 | 60 s | 1.0 min |
+| flow | 1 | 51 s | 0.9 min |
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
-| ip/ | one subcircuit a block; ip/wires/ holds the estimated wire loads of the blocks not drawn; trabrok.sp is the top cell, trabrok_analog.sp its VDDA side |
+| ip/ | one subcircuit a block (trabrok_cbias is the cascode gate's bias); ip/wires/ holds the estimated wire loads of the blocks not drawn; trabrok.sp is the top cell, trabrok_analog.sp its VDDA side |
 | ip/trabrok_core_array.sp | the npn array, generated by scripts/core_array.py |
 | rtl/ | trabrok_ctrl.sv and its Yosys script; `make ctrl` writes build/ctrl/trabrok_ctrl.sp on the kit's stdcells |
 | flow/ | trabrok_ctrl's configuration of the stock OpenROAD flow and run.py, its command bench (`make flow`) |
-| benches/ | ngspice decks, one per figure group, benches/kicker.sp and benches/pins.sp (the supply and control pins of the analog top); trim.py, drift.py, loop.py and model.py drive plain operating points through benches/oppoint.py; model_*.sv are the model's Icarus benches and model_runs.py its long runs |
-| meas/ | recovery time, box drift, phase margin and the rational fit of the model's impedance, from ngspice raw files |
+| benches/ | ngspice decks, one per figure group, benches/kicker.sp and benches/pins.sp (the supply and control pins of the analog top); trim.py, drift.py, loop.py, psrr.py and model.py drive plain operating points through benches/oppoint.py; model_*.sv are the model's Icarus benches and model_runs.py its long runs |
+| meas/ | recovery time, box drift, phase and gain margin, supply rejection and the rational fit of the model's impedance, from ngspice raw files |
 | model/ | trabrok.sv, the real-number model (doc/model.md) |
 | tests/ | pytest cases for meas/ and layout/rules.py, logic testbenches, planted faults (tests/faults/) |
 | layout/ | core.py and draw.py draw trabrok_core with the kit's PCells; selft.py writes the simulated netlist from Magic's extraction; rules.py measures LU.b and the wide-metal spacing; png.py renders the layout plot |

@@ -1,12 +1,11 @@
 # Crossings
 
-The three corners of the specification pair slow devices with the cold end
-and the low supply, and fast devices with the hot end and the high supply.
-These runs cross them once, outside CI, with each block's shortest bench:
+The CI corners are tt, ss_cold, ss_hot (slow devices, hot, low supply, since
+the earlier crossings showed it to be the slowest loop) and ff_hot. These runs
+cross the rest once, outside CI, with each block's shortest bench:
 
 | crossing | MOS | temperature | VDDA / VDDL | rppd, cap_cmim | npn |
 |---|---|---|---|---|---|
-| ss_hot | ss | 110 C | 3.0 / 1.08 V | wcs | wcs |
 | ff_cold | ff | 0 C | 3.6 / 1.32 V | bcs | bcs |
 | ff_hot_3v0 | ff | 110 C | 3.0 / 1.08 V | bcs | bcs |
 | ff_rwcs | ff | 27 C | 3.3 / 1.2 V | wcs | bcs |
@@ -39,65 +38,79 @@ with READY and core_on at their rails. The shifter's largest static current
 is 8.0 nA from VDDL at ff_hot_3v0. Times of a run: lvl 15 s, lvok 3 s, ctrl
 3.6 to 4.3 minutes.
 
-## Core, second stage, start-up and decap
+## Core, cascode bias, second stage, start-up and decap
 
-Run on the drawn core's extraction (with the schematic's selft=0, `make
-extract`) and the schematic of the other analog blocks, commit 24e9d4c;
-benches loop (0 and 5 pF), startup (four cases, 5 pF) and kick_fast (5 pF).
+Runs of commit c34412a (Miller capacitors into Q2's collector, cascode bias
+from VSSA, the start-up with its defined injector), on the drawn core's
+extraction (with the schematic's selft=0, `make extract`) and the schematic
+of the other analog blocks; benches loop (0 and 5 pF), startup (four cases,
+5 pF) and kick_fast (0 and 5 pF), each run as `signoff sim
+corners/crossings.toml BENCH --corner NAME`.
 
-| crossing | pm fast / low power, 5 pF (deg) | fu fast (MHz) | start-up, worst case (us) | start-up peak of VREF (V) | fast kick, 5 pF (ns) |
+| crossing | pm fast / low power / fast bias with Cc_lp in, 5 pF (deg) | least gain margin (dB) | fu fast, 5 pF (MHz) | start-up, worst case (us) | start-up peak of VREF (V) | fast kick, 0 / 5 pF (ns) |
+|---|---|---|---|---|---|---|
+| ff_cold | 63.6 / 91.7 / 98.5 | 14.4 (Cc_lp in, 0 pF) | 8.52 | 1.89 | 1.204 | 52.9 / 62.2 |
+| ff_hot_3v0 | 62.3 / 92.6 / 99.8 | 14.4 (Cc_lp in, 0 pF) | 8.26 | 1.74 | 1.198 | 57.1 / 66.3 |
+| ff_rwcs | 72.0 / 91.8 / 97.0 | 14.3 (Cc_lp in, 0 pF) | 6.31 | 2.63 | 1.196 | 64.9 / 75.4 |
+| ss_rbcs | 63.2 / 94.4 / 101.5 | 13.3 (Cc_lp in, 0 pF) | 9.08 | 1.93 | 1.217 | 66.2 / 59.4 |
+
+Limits for comparison: phase margins at least 45 deg, gain margins at least
+10 dB (the project's own rows), start-up at most 50 us, start-up peak at most
+1.26 V, fast kick at most 200 ns (the project's aim 150 ns). Every crossing
+meets them. ff_cold is the high end of the injector's spread (ff, 0 C,
+3.6 V, bcs rppd: 67 uA, against 37 uA at ss_hot), and its start-up peak is
+1.204 V. Times of a run: loop 50 to 75 s, startup 2 to 3 minutes, kick_fast
+at one load 65 to 85 s, two crossings at a time.
+
+The earlier design (Miller capacitor on out1, commit 24e9d4c) had two open
+items here, both closed: at ss_hot the loop bench's op failed and the fast
+kick took 196.9 ns (ss_hot is now a CI corner, 75.3 ns with 5 pF), and at
+ff_cold VREF peaked at 1.340 V during start-up (1.204 V above).
+
+## Supply steps
+
+benches/supply_step.sp runs in CI: VDDA steps up by 0.2 V in 10 ns at
+10 us, back at 15 us, and at 20 us to whichever end of 3.0 to 3.6 V lies
+farther from the corner's supply. In the CI run of c34412a the first peak
+after the step up is 13.5 to 14.4 mV (147 mV in the earlier design, where
+the Miller capacitor coupled the edge into out1), and VREF is back within
+1.2 mV after 0.11 to 0.26 us.
+
+## Untrimmed spread on the two views
+
+The trim bench's untrimmed VREF at code 16, 30 samples of the same seeds a
+corner, on the extracted core (CI run of c34412a) and on the schematic of
+the core (`signoff sim signoff/trabrok.toml trim --schematic --corner
+tt,ss_cold,ff_hot`, run once outside CI on the circuit of commit 8ac285c,
+whose DC operating points are those of c34412a: the later changes are
+capacitors and the start-up):
+
+| view | sigma (mV) | mean tt / ss_cold / ff_hot (mV) | mean + 4 sigma at ss_cold (mV) | mean - 4 sigma at ff_hot (mV) | worst sample's reach, low / high (mV) |
 |---|---|---|---|---|---|
-| ss_hot | no figure (below) | - | 3.50 | 1.218 | 196.9 |
-| ff_cold | 64.6 / 83.5 | 3.57 | 1.91 | 1.340 | 120.9 |
-| ff_hot_3v0 | 69.6 / 84.0 | 3.25 | 2.17 | 1.234 | 137.7 |
-| ff_rwcs | 71.2 / 85.1 | 2.41 | 2.75 | 1.254 | 168.0 |
-| ss_rbcs | 65.5 / 83.3 | 3.37 | 2.73 | 1.219 | 133.0 |
+| extracted core | 5.23 | -0.34 / +6.23 / -4.47 | +27.17 | -25.37 | -27.24 / +25.44 |
+| schematic | 5.68 | -0.35 / +6.22 / -4.47 | +28.97 | -27.20 | -27.25 / +25.38 |
 
-Limits for comparison: phase margins at least 45 deg, start-up at most 50 us,
-fast kick at most 200 ns. Every run that gave a figure meets them. Open:
+The codes cover each corner's mean plus 4 sigma on the extracted core, by
+0.07 mV at both ends, and miss it on the schematic, by 1.7 mV at ss_cold and
+1.8 mV at ff_hot; every sample of both runs trims (accuracy row, at most
+1.35 and 1.23 mV). The means agree; the spreads differ because the two
+netlists hold different device instances, and each instance draws its own
+mismatch from the seed's sequence in netlist order: the layout draws the
+mirror as two fingers for each side and the extraction splits and merges
+resistor units and wires differently, so the same seed gives another set of
+draws. A scratch run of the nominal point alone (code 16, fast mode, tt,
+seeds 1 to 30) gave 5.27 mV on the extracted core and 5.72 mV on the
+schematic; with only the npn mismatch, 4.62 mV on the extracted core; with
+only the MOS mismatch, 0.90 mV. A 30-sample sigma moves by about 13% from
+one draw to the next. The earlier design's CI run gave 3.96 mV on the
+extracted core and 5.36 mV on the schematic; its netlists drew in another
+order, so those are other samples too. The rule on the schematic stays open
+(design review DR27); the pair's sigma, which dominates, falls only with
+more npn units.
 
-- ss_hot, loop bench: the plain `op` after the settled transient fails at
-  once (every node nan in the first solve, then gmin and source stepping
-  fail), at 0 and 5 pF, so the bench gives no phase margin there. The
-  transient benches at ss_hot run (start-up and kick above), and the kick
-  settles, but 196.9 ns leaves 3 ns to the limit. Listed, not mended.
-- ff_cold, start-up: VREF peaks at 1.340 V on the way up (1.218 to 1.254 V at
-  the other crossings). No row bounds the start-up overshoot; listed. Mended
-  since: see "Start-up with a defined injector" below.
+## Start-up with a defined injector, earlier second stage
 
-Times of a run: loop 22 to 28 s, startup 2.4 to 3.2 minutes, kick_fast at
-one load 2.8 to 3.7 minutes. The first start-up run at ff_cold was stopped
-by the runner's 30-minute time-out while the run was held paused beside a CI
-run; its rerun gave the figure above.
-
-## Supply steps and the fast kick at ss_hot with no load
-
-Runs of commit a798853's circuit (the one in the design now), extracted
-core, fast mode, code 16, 5 pF: `signoff sim corners/crossings.toml
-supply_step --corner tt` and `--corner ss_cold` (benches/supply_step.sp:
-VDDA up by 0.2 V in 10 ns at 20 us, back at 25 us, then up to 3.6 V in
-10 ns at 30 us), and kick_fast at ss_hot.
-
-| run | VREF after +0.2 V (mV) | back within 1.2 mV (us) | VREF after -0.2 V (mV) | VREF after the step to 3.6 V (mV) | back within 1.2 mV (us) |
-|---|---|---|---|---|---|
-| tt | +147, -0.5 | 0.15 | -150, +0.1 | +219, -0.8 | 0.15 |
-| ss_cold | +146, -0.1 | 0.22 | -149, +0.1 | +431, -0.4 | 0.28 |
-
-The first peak is the Miller capacitor's coupling of the edge; VREF then
-returns with the loop. The bench now runs in CI (signoff/trabrok.toml),
-with the steps at 10, 15 and 20 us since VREF holds within 1 uV from 8 us.
-At ff_hot, whose supply is already 3.6 V, the last step goes down to 3.0 V:
-VREF dips by 446 mV and is back within 1.2 mV after 0.33 us. The bench
-prints the first peak after the step up as peak_up_mv; its stretch row,
-supply_step_stretch, holds it to 30 mV and is missed (147.0 mV at tt,
-146.2 mV at ss_cold, 142.8 mV at ss_hot, 144.5 mV at ff_hot).
-
-kick_fast at ss_hot: 191.9 ns with no load and 196.9 ns with 5 pF, within
-the 200 ns of the row.
-
-## Start-up with a defined injector
-
-Runs of commit 086649f (injector set by 120 squares of rppd in its source,
+Runs of commit 086649f, with the Miller capacitor still on out1 (injector set by 120 squares of rppd in its source,
 release kick, arming), on the drawn core's extraction (with the schematic's
 selft=0, `make extract`) and the schematic of the second stage, start-up and
 decap; bench startup (four cases, 5 pF), run as `signoff sim

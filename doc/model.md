@@ -48,12 +48,12 @@ its run folder, which the model reads with `+trabrok_params=FILE`:
 The trim moves the PTAT gain, in which VREF is linear, so each code's S and
 K are those of codes 0 and 31 weighted by the code's place between them at
 25 C. A temperature sweep of code 16 checks this; its largest error
-(static_err_mv) is 0.13 mV at tt and ss_cold (CI run of da04669, extracted
+(static_err_mv) is 0.13 mV at tt and ss_cold (CI run of c34412a, extracted
 core with the schematic second stage). The impedance is fitted by vector
 fitting (meas/fit.py), at the lowest even order from 4 up whose worst
-relative error is within 2%; in the same run order 4 gives 0.7% in fast
-mode and 0.1% in low power at tt and ss_cold, with one real pole, one
-complex pair and one further real pole in each mode.
+relative error is within 2%; in the same run the worst relative error of the
+fit is 0.10% in fast mode and 0.55 to 0.62% in low power at tt and
+ss_cold.
 
 Without a parameter file the model uses its built-in set: the fit at tt
 (bench `model`, CI run of commit 5072742, extracted core with the schematic
@@ -73,23 +73,24 @@ code 16, run as a transient from the same operating point as the .ac. That
 transient is never a fit input. Both recoveries are read by meas.settle with
 the kick rows' band (1.2 mV) and hold (200 ns fast, 1 us low power).
 
-Figures from the CI run of commit da04669 (`.ci/run` on a clean clone,
+Figures from the CI run of commit c34412a (`.ci/run` on a clean clone,
 bench `model`), extracted core with the schematic second stage, 5 pF:
 
 | corner | mode | model | transistors | error |
 |---|---|---|---|---|
-| tt | fast | 147.2 ns | 149.6 ns | 1.6% |
-| tt | low power | 440.9 ns | 431.7 ns | 2.1% |
-| ss_cold | fast | 173.4 ns | 178.9 ns | 3.0% |
-| ss_cold | low power | 502.5 ns | 510.8 ns | 1.6% |
+| tt | fast | 67.8 ns | 66.9 ns | 1.4% |
+| tt | low power | 109.8 ns | 96.7 ns | 13.6% |
+| ss_cold | fast | 70.4 ns | 69.3 ns | 1.6% |
+| ss_cold | low power | 115.4 ns | 106.4 ns | 8.5% |
 
-The transistor figures equal those of the kick_fast and kick_lp rows at the
-same corner and load in that run, which start from a power-up transient
-instead of an operating point. The kick benches have since opened their
-discharge switch 10 ns before the transmission gate closes, where the
-model bench still opens it with the gate; with 5 pF at tt they recover
-0.5 ns (fast) and 4.2 ns (low power) sooner than before. The worst error,
-3.0%, is the model_agreement figure.
+The transistor figures lie within 1 ns of those of the kick_fast and
+kick_lp rows at the same corner and load in that run (66.9 and 96.3 ns at
+tt), which start from a power-up transient instead of an operating point and
+open their discharge switch 10 ns before the transmission gate closes. The
+low-power kick recovers through the second stage's local loop, faster than
+the low-power loop's 1.1 MHz unity-gain frequency suggests, and ends on a
+slow tail near the band that the model places a little later. The worst
+error, 13.6%, is the model_agreement figure.
 
 model_agreement holds the worst of both modes to 25% at tt and ss_cold;
 model_fast holds the model's own fast recovery to 200 ns at the same
@@ -97,42 +98,45 @@ corners.
 
 ## Fault on the model
 
-tests/faults/miller_cap_quarter.patch draws the fast Miller capacitor xcc at
-half its side, a quarter of its area (0.27 pF instead of 1.09 pF). The
-fault's run refits the model on the faulted circuit, and model_fast must
-fail.
+tests/faults/miller_cap_width_slip.patch draws the fast Miller capacitor xcc
+with a decimal slip in its width (1.73 um instead of 17.3 um, 0.045 pF
+instead of 0.45 pF). The fault's run refits the model on the faulted circuit,
+and model_fast must fail. At a quarter of its area, the earlier form of this
+fault, the loop with its Miller capacitors into c2 still recovers in 167 ns
+at tt, within the row (design failures).
 
-Figures from the fault's run in the CI run of commit da04669 (model bench on
+Figures from the fault's run in the CI run of commit c34412a (model bench on
 the patched copy):
 
 | corner | model fast | transistors fast | model low power | transistors low power | model_fast |
 |---|---|---|---|---|---|
-| tt, as drawn | 147.2 ns | 149.6 ns | 440.9 ns | 431.7 ns | met |
-| tt, fault | 1130.6 ns | 1153.1 ns | 403.9 ns | 397.1 ns | fails |
-| ss_cold, as drawn | 173.4 ns | 178.9 ns | 502.5 ns | 510.8 ns | met |
-| ss_cold, fault | 800.1 ns | 894.6 ns | 464.9 ns | 471.4 ns | fails |
+| tt, as drawn | 67.8 ns | 66.9 ns | 109.8 ns | 96.7 ns | met |
+| tt, fault | 278.5 ns | 285.2 ns | 129.2 ns | 104.0 ns | fails |
+| ss_cold, as drawn | 70.4 ns | 69.3 ns | 115.4 ns | 106.4 ns | met |
+| ss_cold, fault | 289.9 ns | 300.0 ns | 129.7 ns | 111.5 ns | fails |
 
-The refitted model still follows the faulted transistors (1.9% at tt and
-10.6% at ss_cold), so the fault shows in the model's own figure and not only
-as a disagreement.
+The refitted model still follows the faulted transistors in fast mode (2.4%
+at tt and 3.4% at ss_cold), so the fault shows in the model's own figure and
+not only as a disagreement.
 
 ## Long runs
 
 `make model-fit` runs the model bench at MODEL_CORNER (tt by default);
 `make model-sweep` and `make model-train` then run the model in Icarus from
 that fit. These runs are outside CI. The figures below come from the model
-of commit ed53d5a with the parameters fitted at tt by `make model-fit`
-(extracted core with the schematic second stage), the same parameters as in
-the CI run of commit 5072742.
+with the parameters that the CI run of commit c34412a fitted at tt
+(extracted core with the schematic second stage), run by
+benches/model_runs.py.
 
 Trim sweep, every code from 0 to 110 C in fast mode at 3.3 V
-(benches/model_sweep.sv, build/model/tt/sweep.txt): one code moves VREF by
-1.73 mV, from 1.17176 V at code 0 to 1.22546 V at code 31 at 25 C. The box
-drift over 0 to 110 C falls from 86.0 ppm/C at code 0 to 5.5 ppm/C at code
-16 and rises again to 72.1 ppm/C at code 31; codes 9 to 24, the range that
-the trim bench chose over 90 mismatch samples, stay within 38.8 ppm/C, so
-the slope is nulled where the value is trimmed, as the trim's PTAT gain
-intends.
+(benches/model_sweep.sv): one code moves VREF by 1.73 mV, from 1.17142 V at
+code 0 to 1.22510 V at code 31 at 25 C. The box drift over 0 to 110 C falls
+from 89.0 ppm/C at code 0 to 7.5 ppm/C at code 16 and 4.7 ppm/C at code 17,
+and rises again to 69.3 ppm/C at code 31; codes 6 to 26, the range that the
+trim bench chose over 90 mismatch samples, stay within 57.5 ppm/C. The
+slope is nulled where the value is trimmed for the nominal device; a
+mismatch sample that needs another code carries the error that the code
+corrects, which this sweep does not model.
 
 ![VREF of the model over temperature](vref_temp.png)
 
@@ -143,14 +147,13 @@ one comes.
 
 | mode | lone kick | shortest period that recovers | worst recovery in the train | VREF offset at the end | next period tried |
 |---|---|---|---|---|---|
-| fast | 147.0 ns | 150 ns | 148.0 ns | +1.10 mV | 147 ns: all 1,000 late |
-| low power | 440.0 ns | 470 ns | 464.0 ns | +1.17 mV | 465 ns: 997 late |
+| fast | 67.0 ns | 75 ns | 70.0 ns | +0.50 mV | 70 ns: 998 late |
+| low power | 109.0 ns | 165 ns | 162.0 ns | +1.11 mV | 160 ns: 4 late |
 
-At the shortest period VREF sits 1.1 to 1.2 mV above its static value when
-the next kick comes: the recovery's overshoot does not die out between kicks.
-The lowest VREF over each train is 1.1557 V in fast mode and 1.1546 V in low
-power. The model is linear, so it does not show the second stage's slewing
-that a faster train would bring.
+The lowest VREF over each train is 1.1536 V in fast mode and 1.1537 V in
+low power. The model is linear, so it does not show the second stage's
+slewing that a faster train would bring, and no train has been run on the
+transistors yet (design review DR21).
 
 ## What the model leaves out
 
