@@ -392,8 +392,9 @@ cascode xmc2, and biases the cascode gate vcas from VSSA (trabrok_cbias: a
 copy of the PTAT leg into two NMOS diodes, 2 pF of bypass). out1 then follows
 VDDA through the common source's gate capacitance instead of holding on
 VREF. It meets the row at every corner (psrr bench, .ac on a plain operating
-point: 51.0 dB at tt, 43.8 dB at ss_hot in fast mode) and takes 147 mV off
-the first peak of a 0.2 V, 10 ns supply step (13.9 mV at tt). The failures
+point, CI run of c34412a: 51.6 dB at tt, 44.3 dB at ss_hot in fast mode) and
+takes the first peak of a 0.2 V, 10 ns supply step from 147 to 13.9 mV at
+tt. The failures
 met on the way are the entries below. Figures are `signoff sim` runs and
 scratch runs of the same benches, extracted core with the other blocks on
 their schematics, 5 pF unless stated.
@@ -434,7 +435,8 @@ low power / transition at tt:
 - a fast sink of 35 fingers instead of 50: no gain (11.8 dB).
 Fix: cascodes W 40 um, common source L 1 um, Cc_lp 1.5 pF, and (entry
 below) the mirror W 32 um L 2 um, whose output resistance lowers out1's
-pole: 13.3 to 14.0 dB in the transition state at ss_cold and ss_hot.
+pole: 13.2 to 15.2 dB in the transition state over the four corners and
+both loads (CI run of c34412a, with Cc 0.45 pF and 4 pF on vcas).
 
 ## Start-up with the cascode gate on its own bias
 
@@ -571,3 +573,20 @@ to load out1 less, reached 1.280 V at ff_cold, and ngspice stopped with
 Fix: a replica of W 4 um against the trickle's device, stopping at 10 to
 25 uA: 1.203 V at ff_cold.
 
+## No operating point at ss_hot
+
+The loop bench gave no figure at ss_hot: the plain op after the settled
+transient failed with every node at nan, and gmin and source stepping
+started from there. The cause is the kit's npn13G2 in ngspice: with
+hbt_wcs, between about 106 and 125 C, Newton never converges from the
+junction voltages that ngspice's VBIC takes at the start of an op, even for
+one device with every terminal on a source; the collector current flips
+between +0.33 uA and -405 uA on alternate iterations, in the model's
+quasi-saturation branch (the cycle goes with rci=0, vo=0 or hrcf=1 in a copy
+of the card). With the nodesets the node voltages are already right, but the
+solve never counts as converged. Tolerances, gmin, gshunt and bypass did
+not change it; `optran 0` got through in fast mode but not in low power.
+Fix: every npn13G2 starts the op off (`alter @q...[off]=1`, a starting guess
+that leaves the solution as it is), each mode settles in a transient of its
+own, and nodesets go only on nets that the mode drives (Cc_lp's holder node
+floats in low power). The loop bench now gives figures at every corner.
