@@ -588,5 +588,5 @@ solve never counts as converged. Tolerances, gmin, gshunt and bypass did
 not change it; `optran 0` got through in fast mode but not in low power.
 Fix: every npn13G2 starts the op off (`alter @q...[off]=1`, a starting guess
 that leaves the solution as it is), each mode settles in a transient of its
-own, and nodesets go only on nets that the mode drives (Cc_lp's holder node
-floats in low power). The loop bench now gives figures at every corner.
+own, and nodesets go only on nets that the mode drives (in low power a node
+between the switches of Cc_lp's gate logic floats). The loop bench now gives figures at every corner.
