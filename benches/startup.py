@@ -12,8 +12,10 @@ the others 30 us. Each case prints t_start_us, the time from its last edge to
 VREF within 1.2 mV of its final value (held 5 us), which must lie within
 1.160 to 1.240 V; the row takes the worst. On the 100 us ramp the core can
 settle before the ramp ends, which counts as 0 us. It also prints peak_v, the
-highest VREF of the four cases, for the start-up peak row. Any ngspice error,
-a missing figure or a VREF outside that range fails the bench.
+highest VREF of the four cases, for the start-up peak row, and vce_max_v, the
+highest collector-emitter voltage of the core's npn devices (Q1, Q2 and the
+PTAT leg's Q3) over the four cases, for the VCE row. Any ngspice error, a
+missing figure or a VREF outside that range fails the bench.
 """
 
 import os
@@ -23,6 +25,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# collector and emitter of Q1, Q2 and the ptat leg's Q3; c1 and c2 are ports
+# of trabrok_core, so they carry trabrok_analog's names
+NPN = [("xdut.c1", "xdut.xcore.e1"), ("xdut.c2", "xdut.xcore.e2"),
+       ("xdut.xcore.c3", "xdut.xcore.e3")]
+NPN_NODES = [node for pair in NPN for node in pair]
 
 
 def pin(name, node, wave):
@@ -66,11 +74,15 @@ def deck(name, sources, pins, stop, header, netlist):
               f".tran 10n {stop:.6g}",
               ".control",
               "set num_threads=1",
-              "save v(vref)",
+              "save v(vref) " + " ".join(f"v({node})" for node in NPN_NODES),
               "run",
               "meas tran peak max v(vref)",
-              "print peak",
-              f"write case_{name}.raw v(vref)",
+              "print peak"]
+    for index, (collector, emitter) in enumerate(NPN, 1):
+        lines += [f"let vce{index} = v({collector}) - v({emitter})",
+                  f"meas tran vce{index}_max max vce{index}",
+                  f"print vce{index}_max"]
+    lines += [f"write case_{name}.raw v(vref)",
               ".endc",
               ".end", ""]
     return "\n".join(lines)
@@ -92,6 +104,7 @@ def main():
                       log)
     failed = []
     peaks = []
+    vces = []
     for name, (proc, log) in runs.items():
         code = proc.wait()
         log.close()
@@ -100,12 +113,16 @@ def main():
                   if re.match(r"\s*error|.*\bfailed\b|.*timestep too small",
                               line, re.I)]
         peak = re.search(r"^peak\s*=\s*(\S+)", text, re.M)
-        if code != 0 or errors or not peak:
+        vce = [re.search(rf"^vce{index}_max\s*=\s*(\S+)", text, re.M)
+               for index in range(1, len(NPN) + 1)]
+        if code != 0 or errors or not peak or not all(vce):
             failed.append(f"case {name}: ngspice exit {code}"
                           + (f", {errors[0].strip()}" if errors else "")
-                          + ("" if peak else ", no peak"))
+                          + ("" if peak else ", no peak")
+                          + ("" if all(vce) else ", no vce"))
             continue
         peaks.append(float(peak.group(1)))
+        vces += [float(match.group(1)) for match in vce]
     if failed:
         sys.exit("startup: " + "; ".join(failed))
 
@@ -122,6 +139,7 @@ def main():
         if done.returncode != 0:
             sys.exit(f"startup: case {name}: settle measurement failed")
     print(f"peak_v = {max(peaks):.6g}")
+    print(f"vce_max_v = {max(vces):.6g}")
 
 
 if __name__ == "__main__":
