@@ -95,6 +95,24 @@ xmkf ns kab vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17e-12 ad=0.17e-12 ps
 * trickle alone took 6 us, and q1 and q2 saturated on the way
 xmvc vcas rn nvc vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xmvce nvc enl vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+* while the core is off, the charge stops one vsg of xmvl above vb, and the
+* collectors, which carry no current yet, stay 0.06 v or more above vb;
+* unbounded, vcas reached 2.9 v and the collectors 2 v with the emitters near
+* vssa (vce up to 1.9 v at 3.6 v). Small, since its gate stays on vb:
+* w 6u l 2u took 1.4 deg of the fast loop's phase margin
+xmvl nvl vb vcas vcas sg13_hv_pmos w=1.5u l=0.5u ng=1 as=0.51e-12 ad=0.51e-12 ps=3.7u pd=3.7u
+xmvls nvl nh vssa vssa sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+* once the core conducts, shortly before the release, the charge runs on
+* into a copy of trabrok_cbias's diode stack, so that vcas is at its working
+* value when out1 is freed. Left below it, vcas rose after the release, c2
+* followed, its 3 pf drew current out of out1 through the cascode, and vref
+* peaked at 1.247 v at ss, 110 c, 3.0 v
+xmr1 vcas vcas nr1 vssa sg13_hv_nmos w=20u l=0.5u ng=4 as=4.25e-12 ad=3.4e-12 ps=28u pd=25u
+xmr2 nr1 nr1 nr2 vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmrs nr2 nsb vssa vssa sg13_hv_nmos w=10u l=0.5u ng=2 as=2.55e-12 ad=1.7e-12 ps=16u pd=10.7u
+* early sense: nh falls once ns passes about a vth, ahead of the release
+xmhp nh ns vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+xmhn nh ns vssa vssa sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
-xw ns nsb rn nd run vssa trabrok_startup_wires
+xw ns nsb nh rn nd run vssa trabrok_startup_wires
 .ends trabrok_startup

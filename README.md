@@ -30,6 +30,7 @@ SystemVerilog synthesised to the kit's stdcells.
                                       sink 65 uA (LP) / 315 uA (fast) --> VREF
                                       trabrok_startup: release sense, defined injector,
                                       release kick, arming, saturation restart, vcas charge
+                                      held one VSG above VB
                                       trabrok_decap: 20 pF cap_cmim on VREF
 ```
 
