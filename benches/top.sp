@@ -54,7 +54,10 @@ xkick vref kick kickb dis vdda vssa kicker
 .include kicker.sp
 * steps up to 4 ns: at 10 ns the 1 mv ringing of the recovery is lost
 * klu; chgtol 1e-13 widens steps at clock edges, 1e-12 stalled at fclk
-.options reltol=1e-4 method=gear klu chgtol=1e-13
+* abstol 1e-11: at the default 1e-12 the step also stalled at fclk, on a clock
+* edge at 3.15 us at ff_hot, once the start-up's timing had moved; the kick's
+* recovery moves by less than 0.01 ns at the other corners
+.options reltol=1e-4 method=gear klu chgtol=1e-13 abstol=1e-11
 .tran 4n {tkick+0.5u}
 
 .control
