@@ -36,7 +36,7 @@ SystemVerilog synthesised to the kit's stdcells.
 
 ## Results
 
-Figures from the CI run of commit c34412a (`.ci/run` on a clean clone, empty
+Figures from the CI run of commit 9fbe0f2 (`.ci/run` on a clean clone, empty
 HOME): `signoff run signoff/trabrok.toml` at tt (3.3 V, 27 C), ss_cold
 (3.0 V, 0 C), ss_hot (3.0 V, 110 C) and ff_hot (3.6 V, 110 C); drift and
 mode offset at tt, ss_cold and ff_hot, whose bench sweeps 0 to 110 C and both
@@ -51,29 +51,30 @@ empty.
 
 | figure | limit | value | corner | view | run |
 |---|---|---|---|---|---|
-| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 75.1 ns (tt 66.7 ns) | ss_hot | extracted core | top |
+| main: whole-circuit fast kick recovery (top.t_rec_fast_ns) | <= 200 ns | 75.2 ns (tt 66.7 ns) | ss_hot | extracted core | top |
 | accuracy after trim, 30 mismatch samples a corner (trim.err_mv) | <= 2.5 mV | 1.35 mV | ss_cold, sample 4 | extracted core | trim |
 | box drift, 0 to 110 C, both modes, 3.0 and 3.6 V (drift.ppm_per_c) | <= 50 ppm/C | 6.75 ppm/C | tt, 3.6 V | extracted core | drift |
-| fast kick recovery, 0 to 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 75.3 ns | ss_hot, 5 pF | extracted core | kick_fast |
+| fast kick recovery, 0 to 5 pF (kick_fast.t_rec_ns) | <= 200 ns | 75.4 ns | ss_hot, 5 pF | extracted core | kick_fast |
 | low-power kick recovery, 0 to 5 pF (kick_lp.t_rec_ns) | <= 2000 ns | 117.6 ns | ss_hot, 5 pF | extracted core | kick_lp |
-| phase margin, fast, 0 to 5 pF (loop.pm_fast_deg) | >= 45 deg | 62.8 deg | ff_hot, 5 pF | extracted core | loop |
+| phase margin, fast, 0 to 5 pF (loop.pm_fast_deg) | >= 45 deg | 62.7 deg | ff_hot, 5 pF | extracted core | loop |
 | phase margin, low power, 0 to 5 pF (loop.pm_lp_deg) | >= 45 deg | 92.1 deg | ff_hot, 5 pF | extracted core | loop |
 | supply current, fast (idd.fast_ua) | <= 700 uA | 365.6 uA | tt | extracted core | idd |
 | supply current, low power (idd.lp_ua) | <= 150 uA | 122.9 uA | tt | extracted core | idd |
-| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 2.76 us | ss_cold | extracted core | startup |
+| start-up, worst of four cases (startup.t_start_us) | <= 50 us | 2.51 us | ss_hot | extracted core | startup |
 | model against transistors, kick recovery, both modes (model.rec_err_pct) | <= 25% | 13.6% | tt, low power | model and extracted core | model |
-| the model's own fast kick recovery (model.t_rec_fast_ns) | <= 200 ns | 70.4 ns (tt 67.8 ns) | ss_cold | model | model |
+| the model's own fast kick recovery (model.t_rec_fast_ns) | <= 200 ns | 70.5 ns (tt 67.9 ns) | ss_cold | model | model |
 | stretch: box drift (drift.ppm_per_c) | <= 30 ppm/C | 6.75 ppm/C | tt, 3.6 V | extracted core | drift |
 | stretch: supply rejection at 100 kHz, fast (psrr.fast_100k_db) | >= 40 dB | 44.3 dB | ss_hot | extracted core | psrr |
 | phase margin with fast bias and Cc_lp in (loop.pm_tr_deg) | >= 45 deg | 99.0 deg | tt, 5 pF | extracted core | loop |
-| gain margin: fast / low power / fast bias with Cc_lp in (loop.gm_*_db) | >= 10 dB | 15.3 / 16.1 / 13.2 dB | ss_cold, 0 pF | extracted core | loop |
+| gain margin: fast / low power / fast bias with Cc_lp in (loop.gm_*_db) | >= 10 dB | 15.3 / 16.1 / 13.3 dB | ss_cold, 0 pF | extracted core | loop |
 | mode offset, 0 to 110 C, 3.0 and 3.6 V (drift.mode_offset_mv) | <= 1 mV | 0.76 mV | ff_hot, 3.6 V | extracted core | drift |
-| start-up peak of VREF, four cases (startup.peak_v) | <= 1.26 V | 1.212 V | ss_hot | extracted core | startup |
+| start-up peak of VREF, four cases (startup.peak_v) | <= 1.26 V | 1.225 V | ss_hot | extracted core | startup |
+| highest VCE of Q1, Q2 and Q3 during the four start-up cases, VDDA 3.6 V (startup.vce_max_v) | <= 1.5 V | 1.316 V | ss_cold, 3.6 V | extracted core | startup |
 | stretch: first peak after a 0.2 V, 10 ns VDDA step, fast (supply_step.peak_up_mv) | <= 30 mV | 14.4 mV | ff_hot | extracted core | supply_step |
 | stretch: least supply rejection to 10 MHz, fast / low power (psrr.*_min_10m_db) | >= 20 dB | 19.6 dB, missed / 25.8 dB | ff_hot / ss_hot | extracted core | psrr |
-| SPEED glitch on the return to low power (mode.glitch_lp_mv) | <= 400 mV | 127 mV | ff_hot | extracted core | mode |
+| SPEED glitch on the return to low power (mode.glitch_lp_mv) | <= 400 mV | 128 mV | ff_hot | extracted core | mode |
 | VREF settled after SPEED to fast / to low power (mode.t_to_fast_us, t_to_lp_us) | <= 10 us | 1.67 / 2.33 us | ss_hot / ff_hot | extracted core | mode |
-| VREF with VDDL absent: settled, code 16, low power (seq) | <= 50 us | 2.44 us | ss_cold | extracted core | seq |
+| VREF with VDDL absent: settled, code 16, low power (seq) | <= 50 us | 2.18 us | ss_hot | extracted core | seq |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | tt | RTL and gates, with the model | logic |
 | core alone: PTAT current at 25 C, loop closed by the second stage (core_ptat.i_ptat_ua, signoff/core.toml) | 8 to 12 uA | 9.48 to 11.45 uA | ss_cold / ff_hot | extracted core | core_ptat |
 | core: DRC, LVS (signoff/core.toml) | 0 errors, match | 0, 491 devices and 17 ports match | - | drawn core | drc, lvs |
@@ -83,7 +84,9 @@ empty.
 
 The rows on the transition state, gain margin, mode offset, start-up peak,
 supply step and supply-rejection band are the project's own, at the
-corners of the specification. The faults are plate_holder_never_on (fails
+corners of the specification; so is the row on the npn devices' VCE during
+start-up, which holds the specification's 1.5 V at its 3.6 V supply at
+every corner. The faults are plate_holder_never_on (fails
 mode_glitch_lp), miller_cap_width_slip (a decimal slip in the fast Miller
 capacitor's width: the model refitted on the faulted circuit predicts
 278 ns at tt, so model_fast fails), en_sync_resets_low (fails the logic
@@ -108,7 +111,7 @@ signoff/trabrok.toml trim --schematic`, outside CI) give a sigma of 5.68 mV,
 where the rule is missed by up to 1.8 mV (design review DR27, doc/corners.md).
 The drift bench prints the closed trim switches' share of R2's voltage: at
 most 0.095%. The loop bench gives the fast loop's unity-gain frequency: 6.6
-to 9.0 MHz over the corners and loads. The drawn core is 1.72e5 um2
+to 8.9 MHz over the corners and loads. The drawn core is 1.72e5 um2
 (signoff/core.toml, area of the drawn cell). Crossings of process,
 temperature, supply and passives, run once outside CI, are in
 doc/corners.md.
@@ -140,31 +143,34 @@ long runs, outside CI: `make model-fit` (the model bench at MODEL_CORNER,
 tt by default), then `make model-sweep` and `make model-train`
 (doc/model.md). `.ci/run` installs what CI needs and runs `make test`.
 
-On 8 cores the whole `.ci/run` took 26 minutes 12 seconds on commit c34412a
-at four corners (rows of `signoff run signoff/trabrok.toml` 1260 seconds,
-its three faults' runs 203 seconds, signoff/core.toml about 45 seconds), on
-an otherwise idle machine. The earlier design at three corners took 18
-minutes 16 seconds on a04c171. Times of single runs in the CI run of
-c34412a, from the first to the last file each run wrote, beside the other
-benches:
+On 8 cores the whole `.ci/run` took 43 minutes 5 seconds on commit 9fbe0f2
+at four corners (rows of `signoff run signoff/trabrok.toml` 2088 seconds,
+its three faults' runs 355 seconds, signoff/core.toml about 50 seconds), on
+an otherwise idle machine, which is over the 30-minute aim. The start-up
+bench now also runs at 3.6 V at each corner (eight runs instead of four),
+which adds about 27 minutes of single-thread runs; the other benches' single
+runs took 1.2 to 2.1 times as long as in the CI run of c34412a, whose whole
+`.ci/run` took 26 minutes 12 seconds on the same circuit apart from the
+start-up. Times of single runs in the CI run of 9fbe0f2, from the first to
+the last file each run wrote, beside the other benches:
 
 | bench | runs | each run | all runs |
 |---|---|---|---|
-| trim | 90 (30 samples at three corners) | 44 to 90 s | 75.7 min |
-| top | 4 | 222 to 238 s | 15.4 min |
-| kick_lp | 8 (four corners, 0 and 5 pF) | 84 to 102 s | 12.1 min |
-| kick_fast | 8 | 65 to 83 s | 9.9 min |
-| loop | 8 | 50 to 74 s | 8.2 min |
-| startup | 4 (four cases in parallel) | 103 to 130 s | 8.1 min |
-| model | 2 (tt, ss_cold) | 186 to 204 s | 6.5 min |
-| drift | 6 (three corners, 3.0 and 3.6 V) | 63 to 68 s | 6.5 min |
-| seq | 4 | 91 to 100 s | 6.4 min |
-| supply_step | 4 | 74 to 77 s | 5.0 min |
-| mode | 4 | 41 to 45 s | 2.9 min |
-| psrr | 4 | 25 to 47 s | 2.2 min |
-| idd | 1 (tt) | 98 s | 1.6 min |
-| logic | 1 | 60 s | 1.0 min |
-| flow | 1 | 51 s | 0.9 min |
+| trim | 90 (30 samples at three corners) | 62 to 105 s | 114.6 min |
+| startup | 8 (four corners, the corner's supply and 3.6 V; four cases in parallel) | 187 to 216 s | 27.3 min |
+| top | 4 | 298 to 329 s | 21.2 min |
+| kick_lp | 8 (four corners, 0 and 5 pF) | 120 to 141 s | 17.3 min |
+| kick_fast | 8 | 105 to 127 s | 15.5 min |
+| loop | 8 | 84 to 126 s | 13.5 min |
+| model | 2 (tt, ss_cold) | 363 to 438 s | 13.3 min |
+| seq | 4 | 169 to 206 s | 12.4 min |
+| drift | 6 (three corners, 3.0 and 3.6 V) | 97 to 121 s | 10.7 min |
+| supply_step | 4 | 141 to 159 s | 10.0 min |
+| mode | 4 | 80 to 93 s | 5.8 min |
+| psrr | 4 | 46 to 72 s | 3.7 min |
+| idd | 1 (tt) | 134 s | 2.2 min |
+| logic | 1 | 68 s | 1.1 min |
+| flow | 1 | 64 s | 1.1 min |
 
 ## Layout of the project
 

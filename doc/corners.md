@@ -40,32 +40,46 @@ is 8.0 nA from VDDL at ff_hot_3v0. Times of a run: lvl 15 s, lvok 3 s, ctrl
 
 ## Core, cascode bias, second stage, start-up and decap
 
-Runs of commit c34412a (Miller capacitors into Q2's collector, cascode bias
-from VSSA, the start-up with its defined injector), on the drawn core's
-extraction (with the schematic's selft=0, `make extract`) and the schematic
-of the other analog blocks; benches loop (0 and 5 pF), startup (four cases,
-5 pF) and kick_fast (0 and 5 pF), each run as `signoff sim
-corners/crossings.toml BENCH --corner NAME`.
+Runs on the drawn core's extraction (with the schematic's selft=0, `make
+extract`) and the schematic of the other analog blocks, each run as
+`signoff sim corners/crossings.toml BENCH --corner NAME`. Benches loop (0
+and 5 pF) and kick_fast (0 and 5 pF) ran on commit c34412a (Miller
+capacitors into Q2's collector, cascode bias from VSSA, the start-up with
+its defined injector); the start-up has changed since only in how it
+charges the cascode gate, which is off once the core runs.
 
-| crossing | pm fast / low power / fast bias with Cc_lp in, 5 pF (deg) | least gain margin (dB) | fu fast, 5 pF (MHz) | start-up, worst case (us) | start-up peak of VREF (V) | fast kick, 0 / 5 pF (ns) |
-|---|---|---|---|---|---|---|
-| ff_cold | 63.6 / 91.7 / 98.5 | 14.4 (Cc_lp in, 0 pF) | 8.52 | 1.89 | 1.204 | 52.9 / 62.2 |
-| ff_hot_3v0 | 62.3 / 92.6 / 99.8 | 14.4 (Cc_lp in, 0 pF) | 8.26 | 1.74 | 1.198 | 57.1 / 66.3 |
-| ff_rwcs | 72.0 / 91.8 / 97.0 | 14.3 (Cc_lp in, 0 pF) | 6.31 | 2.63 | 1.196 | 64.9 / 75.4 |
-| ss_rbcs | 63.2 / 94.4 / 101.5 | 13.3 (Cc_lp in, 0 pF) | 9.08 | 1.93 | 1.217 | 66.2 / 59.4 |
+| crossing | pm fast / low power / fast bias with Cc_lp in, 5 pF (deg) | least gain margin (dB) | fu fast, 5 pF (MHz) | fast kick, 0 / 5 pF (ns) |
+|---|---|---|---|---|
+| ff_cold | 63.6 / 91.7 / 98.5 | 14.4 (Cc_lp in, 0 pF) | 8.52 | 52.9 / 62.2 |
+| ff_hot_3v0 | 62.3 / 92.6 / 99.8 | 14.4 (Cc_lp in, 0 pF) | 8.26 | 57.1 / 66.3 |
+| ff_rwcs | 72.0 / 91.8 / 97.0 | 14.3 (Cc_lp in, 0 pF) | 6.31 | 64.9 / 75.4 |
+| ss_rbcs | 63.2 / 94.4 / 101.5 | 13.3 (Cc_lp in, 0 pF) | 9.08 | 66.2 / 59.4 |
+
+The startup bench (four cases, 5 pF) ran on commit 9fbe0f2, at the
+crossing's own supply and, for the VCE of Q1, Q2 and the PTAT leg's Q3, at
+3.6 V:
+
+| crossing | start-up, worst case (us) | start-up peak of VREF (V) | highest VCE at 3.6 V (V) |
+|---|---|---|---|
+| ff_cold | 1.68 | 1.210 | 1.328 |
+| ff_hot_3v0 | 1.70 | 1.204 | 1.247 |
+| ff_rwcs | 2.25 | 1.194 | 1.335 |
+| ss_rbcs | 1.54 | 1.216 | 1.276 |
 
 Limits for comparison: phase margins at least 45 deg, gain margins at least
 10 dB (the project's own rows), start-up at most 50 us, start-up peak at most
-1.26 V, fast kick at most 200 ns (the project's aim 150 ns). Every crossing
-meets them. ff_cold is the high end of the injector's spread (ff, 0 C,
-3.6 V, bcs rppd: 67 uA, against 37 uA at ss_hot), and its start-up peak is
-1.204 V. Times of a run: loop 50 to 75 s, startup 2 to 3 minutes, kick_fast
-at one load 65 to 85 s, two crossings at a time.
+1.26 V, VCE at most 1.5 V, fast kick at most 200 ns (the project's aim
+150 ns). Every crossing meets them. ff_cold is the high end of the
+injector's spread (ff, 0 C, 3.6 V, bcs rppd: 67 uA, against 37 uA at
+ss_hot), and its start-up peak is 1.210 V. Times of a run: loop 50 to 75 s
+and kick_fast at one load 65 to 85 s, two crossings at a time; startup 5.1
+to 5.5 minutes, the eight runs of the four crossings at once.
 
 The earlier design (Miller capacitor on out1, commit 24e9d4c) had two open
 items here, both closed: at ss_hot the loop bench's op failed and the fast
-kick took 196.9 ns (ss_hot is now a CI corner, 75.3 ns with 5 pF), and at
-ff_cold VREF peaked at 1.340 V during start-up (1.204 V above).
+kick took 196.9 ns (ss_hot is now a CI corner, 75.4 ns with 5 pF in the CI
+run of 9fbe0f2), and at ff_cold VREF peaked at 1.340 V during start-up
+(1.210 V above).
 
 ## Supply steps
 

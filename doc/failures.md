@@ -590,3 +590,67 @@ Fix: every npn13G2 starts the op off (`alter @q...[off]=1`, a starting guess
 that leaves the solution as it is), each mode settles in a transient of its
 own, and nodesets go only on nets that the mode drives (in low power a node
 between the switches of Cc_lp's gate logic floats). The loop bench now gives figures at every corner.
+
+## Start-up drove the npn devices past 1.5 V of VCE
+
+From a 1 us supply ramp and on every enable edge with VDDA at 3.6 V, the
+collectors of Q1, Q2 and the PTAT leg's Q3 rose to about 2 V while their
+emitters sat at 0.04 to 0.4 V. The start-up bench's vce_max_v was 1.813 V
+at tt, 1.834 V at ss_cold, 1.639 V at ss_hot and 1.675 V at ff_hot, and a
+scratch run of an enable pulse gave 1.91 V at the ff_cold crossing. The
+100 us ramp stayed below 1.2 V. Cause: until the release, xmvc charged
+vcas's 4 pF at about 10 V/us into trabrok_cbias's diode stack, which is
+sized for 4.6 uA, so vcas ran to 2.9 to 3.0 V and the cascodes' sources
+followed it; nothing referred that charge to VB or to the emitters.
+Fix: while the core is off, a PMOS with its gate on VB (xmvl) takes the
+charger's current, so vcas stops one VSG above VB. A second inverter on
+the release sense turns that clamp off 90 to 220 ns before the release, and
+the charge then runs on into a copy of trabrok_cbias's stack until the
+release, so that vcas is at its working value when out1 is freed.
+Scratch runs of the bench's cases and of an enable pulse in both modes
+(extracted core, startup bench decks): VCE at most 1.328 V at 3.6 V over
+the four corners and ff_cold, and a start-up peak of at most 1.225 V. The
+clamp was first drawn at W 6 um, L 2 um; its gate on VB then took 1.4 deg
+of the fast loop's phase margin (61.3 deg at ff_hot, 5 pF), and at
+W 1.5 um, L 0.5 um it takes 0.1 deg.
+
+The attempts before it, each in the same scratch runs:
+- The VB clamp alone (W 6 um, L 2 um). VCE stayed at 1.36 V, but at 110 C
+  and on the 100 us ramp vcas sat 0.3 to 0.5 V below its working value at
+  the release. Its rise afterwards, driven by the bias stack's 4.6 uA, drew
+  c2's 3 pF (Cc, Cc_lp and the collectors) out of out1 through the cascode,
+  and VREF peaked at 1.247 V at ss, 110 C, 3.0 V (1.257 V with the clamp at
+  W 8 um, 1.269 V at W 10 um, L 1 um). A narrower clamp lifts VCE instead:
+  1.43 V at W 3 um at ss, 0 C.
+- A copy of the stack at ten times its size as the only bound: vcas sat
+  0.35 V low at the release, since the charger's current is not ten times
+  the stack's, and VREF peaked at up to 1.260 V.
+- A bound referred to Q1's emitter (an NMOS diode and a PMOS with its gate
+  on e1, through a new port of the core): VCE 1.5 to 1.7 V at 0 C.
+- The charger left on until run, at full or at a few microamperes: vcas
+  reached its working value only after out1 was freed, and VREF peaked at
+  up to 1.34 V.
+- A 2.7 pF capacitor switched onto Q1's collector until run, to balance
+  c2's charge through the mirror: 1.234 V, as vcas kept rising after run.
+- A release at twice the sense current: 1.245 V.
+- vcas held at its working value from the start (an ideal source, in a
+  scratch deck only): with no current the collectors float near 1.5 V and
+  VREF's rise lifts them through the Miller and base-collector capacitances,
+  VCE 1.65 to 2.0 V. The charge has to follow VB until the core conducts.
+
+Left as it was: on the 100 us ramp at 110 C, after the release, the PTAT
+leg's collector dips up to 0.35 V below VB and Q1's up to 0.12 V while the
+cascode bias settles (ff, 3.0 and 3.6 V; 0.33 and 0.10 V before this
+change). Before the release every collector stays 0.06 V or more above VB.
+
+## Whole-circuit run stalled at the clock buffer's input
+
+With the start-up's new timing, the top bench at ff_hot stopped with
+"timestep too small" at fclk, the RC node between the clock source and its
+kit buffer, on the clock edge at 3.15 us (CI run of db9fb65), where the
+other corners ran. chgtol had moved this stall aside before, and at
+chgtol 5e-14 or 2e-13 the run went through, so the failure sits on a knife
+edge of the step control rather than in the circuit.
+Fix: abstol 1e-11 in the top bench. Every corner runs, and the kick's
+recovery is within 0.004 ns of the runs with the default abstol at tt,
+ss_cold and ss_hot.
