@@ -37,14 +37,20 @@ fitted by the model bench at the corner named.
 - EN = 0 powers the IP down: VREF is pulled to VSSA, only leakage flows.
 - SPEED switches in a make-before-break order of the logic (1.6 us between
   steps): on the way to fast mode the fast sink comes on before the small
-  Miller capacitor takes over; on the way back the low-power capacitor's free
-  plate, held at a copy of Q2's collector voltage while it is out, is
+  Miller capacitor takes over; on the way back the low-power capacitor's
+  free plate, held at a copy of Q2's collector voltage while it is out, is
   switched in before the fast sink goes off. VREF moves by 96 to 155 mV on
   the way into fast mode and by 75 to 128 mV on the way back, after the
-  plate was dragged to VSSA (112 and 90 mV at tt, the largest at ff_hot);
-  it is back within 1.2 mV in 1.66 to 1.67 us into fast mode and 1.99 to
-  2.33 us back (mode bench, CI run of 9fbe0f2, extracted core). A load that
-  samples VREF should wait that long after a change of SPEED.
+  plate was dragged to VSSA (112 and 90 mV at tt, the largest at ff_hot); it
+  is back within 1.2 mV 1.66 to 1.67 us after the logic's first step into
+  fast mode and 1.99 to 2.33 us after its first step back (mode bench, which
+  drives trabrok_analog's mode inputs, the level-shifted bias_fast and
+  cc_small, directly; CI run of 9fbe0f2, extracted core). That first step
+  (bias_fast rising into fast mode, cc_small falling on the way back)
+  follows a change of SPEED by two to three CLK cycles, through the two-flop
+  synchroniser and the state register (up to 0.3 us at 10 MHz). A load that
+  samples VREF should wait those times plus three CLK cycles after the SPEED
+  pin changes.
 - READY rises 512 clocks after the core is switched on (51 us at 10 MHz).
 
 ## Typical application
