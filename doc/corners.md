@@ -66,6 +66,16 @@ crossing's own supply and, for the VCE of Q1, Q2 and the PTAT leg's Q3, at
 | ff_rwcs | 2.25 | 1.194 | 1.335 |
 | ss_rbcs | 1.54 | 1.216 | 1.276 |
 
+The same commit's mode and supply_step benches at the four crossings show
+that the start-up stays released through SPEED changes both ways and through
+supply steps: back within 1.2 mV 1.66 to 1.68 us into fast mode and 1.98 to
+2.32 us back, largest excursions 102 to 158 mV into fast mode and 81 to
+129 mV back (ff_hot_3v0 the largest), and a first peak of 13.1 to 14.9 mV
+after the 0.2 V supply step. A scratch deck of five kicks 150 ns apart in
+fast mode, 5 pF, at tt, ss_hot and ff_cold gave the same VREF before each
+kick with this start-up as with the one of c34412a, to within 2 uV, with the
+release held throughout.
+
 Limits for comparison: phase margins at least 45 deg, gain margins at least
 10 dB (the project's own rows), start-up at most 50 us, start-up peak at most
 1.26 V, VCE at most 1.5 V, fast kick at most 200 ns (the project's aim
