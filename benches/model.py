@@ -11,6 +11,10 @@ and temperature, code 16, in each mode: VREF's output impedance from an .ac
 with a current injected at VREF, fitted as poles and residues. The transistor
 kick is a transient from the same operating point, and never a fit input.
 Start-up and the SPEED glitch are the model's built-in constants.
+
+The model also runs once on its built-in set, with no parameter file, as
+model/trabrok.sv ships; builtin_err_pct is that run's worst kick-recovery
+error against the same transistor kicks.
 """
 
 import numpy as np
@@ -92,10 +96,12 @@ def quadratic(sweep):
     return slope, curvature
 
 
-def model_recovery(top, params, tag, temp):
-    """The model's own kick in Icarus; its recovery time."""
+def model_recovery(top, params, tag, temp, name=None):
+    """The model's own kick in Icarus, from the parameter file params or, if
+    None, its built-in set; its recovery time."""
     work = top.workdir
-    out = work / f"model_icarus_{tag}.txt"
+    name = name or tag
+    out = work / f"model_icarus_{name}.txt"
     out.unlink(missing_ok=True)
     try:
         vvp = work / "model_kick.vvp"
@@ -107,7 +113,7 @@ def model_recovery(top, params, tag, temp):
                        f"+after_ns={AFTER[tag] * 1e9:g}", f"+out={out}")
     except RunError as err:
         raise PointError(str(err)) from None
-    (work / f"model_icarus_{tag}.log").write_text(log)
+    (work / f"model_icarus_{name}.log").write_text(log)
     times, volts, kick = [], [], None
     for line in out.read_text().splitlines():
         fields = line.split()
@@ -180,6 +186,11 @@ def main():
                    for tag in ("fast", "lp")}
     errors = {tag: abs(model[tag] - transistors[tag]) / transistors[tag]
               for tag in model}
+    # the set that ships, with no parameter file, against the same kicks
+    builtin = {tag: model_recovery(top, None, tag, temp, f"builtin_{tag}")
+               for tag in ("fast", "lp")}
+    builtin_errors = {tag: abs(builtin[tag] - transistors[tag]) /
+                      transistors[tag] for tag in builtin}
     static = max(abs(v25[16] + slopes[16] * (t - 25) +
                      curvatures[16] * (t - 25) ** 2 - point["vref"])
                  for t, point in check.items())
@@ -191,6 +202,11 @@ def main():
     figure("transistor_lp_ns", transistors["lp"] * 1e9)
     figure("err_fast_pct", errors["fast"] * 100)
     figure("err_lp_pct", errors["lp"] * 100)
+    figure("builtin_err_pct", max(builtin_errors.values()) * 100)
+    figure("builtin_fast_ns", builtin["fast"] * 1e9)
+    figure("builtin_lp_ns", builtin["lp"] * 1e9)
+    figure("builtin_err_fast_pct", builtin_errors["fast"] * 100)
+    figure("builtin_err_lp_pct", builtin_errors["lp"] * 100)
     figure("fit_err_fast_pct", fits["fast"][1] * 100)
     figure("fit_err_lp_pct", fits["lp"][1] * 100)
     figure("poles_fast", len(fits["fast"][0].poles))

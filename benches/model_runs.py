@@ -38,8 +38,11 @@ def compile_bench(bench, out_dir):
 
 
 def simulate(vvp, params, *plusargs):
-    done = subprocess.run(["vvp", "-n", str(vvp), f"+trabrok_params={params}",
-                           *plusargs], capture_output=True, text=True)
+    """One run of a compiled bench; params None runs the model on its
+    built-in set."""
+    given = [] if params is None else [f"+trabrok_params={params}"]
+    done = subprocess.run(["vvp", "-n", str(vvp), *given, *plusargs],
+                          capture_output=True, text=True)
     text = done.stdout + done.stderr
     if done.returncode != 0 or "FATAL" in text:
         raise RunError(f"vvp {vvp.name} {' '.join(plusargs)}: {text}")
