@@ -10,7 +10,16 @@ at code 16 checks that (static_err_mv). Dynamic part, at the corner's supply
 and temperature, code 16, in each mode: VREF's output impedance from an .ac
 with a current injected at VREF, fitted as poles and residues. The transistor
 kick is a transient from the same operating point, and never a fit input.
-Start-up and the SPEED glitch are the model's built-in constants.
+Start-up and the SPEED glitch, at the corner too, from two transients from
+zero: VDDA up in 1 us, EN rising at 5 us in low power and, in the same run,
+SPEED to fast and back in the logic's make-before-break order; and EN
+rising at 5 us in fast mode. start is the slower start-up, from EN's edge
+to VREF within 1.2 mV of its final value; a glitch is VREF's largest
+excursion from the new mode's value, with its sign, and the time from the
+logic's first step (bias_fast rising, cc_small falling) to VREF within
+1.2 mV of that value. All of it goes to the parameter file, in the keys
+that model/trabrok.sv reads; benches/model_builtin.py types the file from
+the run at tt into the model's built-in set.
 
 The model also runs once on its built-in set, with no parameter file, as
 model/trabrok.sv ships; builtin_err_pct is that run's worst kick-recovery
@@ -37,6 +46,21 @@ THRESHOLD = 1.65
 EXPECT = (1.16, 1.24)
 NEVER = 1.0
 
+# start-up and SPEED transients: EN's edge with VDDA up, the mode steps as
+# the mode bench gives them, 16 CLK cycles of 10 MHz between the logic's two
+# steps of a SPEED change
+EN_EDGE = 5e-6
+TO_FAST = 15e-6
+TO_LP = 25e-6
+GAP = 1.6e-6
+STOP = {"lp": 35e-6, "fast": 15e-6}
+EDGE = 1e-9
+# VREF's final value: the mean over the last microsecond before the next
+# edge, which it must hold within the band
+SETTLED = 1e-6
+HOLD_START = 5e-6
+HOLD_MODE = 1e-6
+
 
 class Bench(Top):
     """The analog top with the kicker at VREF and a current source for the
@@ -53,6 +77,114 @@ class Bench(Top):
                   f"{off} 0)",
                   "rkb skb kickb 50"]
         return lines
+
+
+def pwl(*points):
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def step_wave(supply, *edges):
+    """0 V, then each (time, rising) edge in turn, EDGE long."""
+    points, level = [(0.0, 0.0)], 0.0
+    for at, rising in edges:
+        points += [(at, level), (at + EDGE, supply if rising else 0.0)]
+        level = supply if rising else 0.0
+    return pwl(*points)
+
+
+def transient_sources(c, fast_start):
+    """VDDA up in 1 us, EN at EN_EDGE; the mode from EN's edge in fast_start,
+    else low power with SPEED to fast at TO_FAST and back at TO_LP. Each pin
+    through 1 kohm, the trim pins and the kicker's idle gates as shares of
+    VDDA."""
+    v = c.supply
+    en = step_wave(v, (EN_EDGE, True))
+    if fast_start:
+        bf = ccs = en
+    else:
+        bf = step_wave(v, (TO_FAST, True), (TO_LP + GAP, False))
+        ccs = step_wave(v, (TO_FAST + GAP, True), (TO_LP, False))
+    waves = {"en": en, "bf": bf, "ccs": ccs}
+    lines = [f"vdda vdda 0 {pwl((0, 1e-6), (1e-6, v))}", ".options klu"]
+    for pin, wave in waves.items():
+        lines += [f"v{pin} s{pin} 0 {wave}", f"r{pin} s{pin} {pin} 1k"]
+    # each complement as VDDA less its pin's source
+    for pin in ("en", "bf"):
+        lines += [f"e{pin}b s{pin}b 0 vdda s{pin} 1", f"r{pin}b s{pin}b "
+                  f"{pin}b 1k"]
+    for pin, share in c.pins().items():
+        if pin.startswith("tb"):
+            lines += [f"e{pin} s{pin} 0 vdda 0 {share:.6g}",
+                      f"r{pin} s{pin} {pin} 1k"]
+    lines += ["vk sk 0 0", "rk sk kick 50", "ekb skb 0 vdda 0 1",
+              "rkb skb kickb 50"]
+    return lines
+
+
+def transient(top, c, fast_start):
+    """One start-up transient; its time, VREF and the pins' sources."""
+    tag = "start_fast" if fast_start else "start_lp"
+    stop = STOP["fast" if fast_start else "lp"]
+    raw = top._raw(tag)
+    for limit in (20e-9, 10e-9):
+        control = ["save v(vref)",
+                   f"tran 1n {stop:.6g} 0 {limit:.6g}",
+                   f"write {raw.name}"]
+        try:
+            top._run(top._deck(c, transient_sources(c, fast_start), {},
+                               control, bounded=False), tag)
+            break
+        except PointError:
+            if limit == 10e-9:
+                raise
+    try:
+        plot = read(raw, ["v(vref)"])
+    except RawError as err:
+        raise PointError(f"{tag}: {err}") from None
+    return np.asarray(plot.scale).real, np.asarray(plot["v(vref)"]).real
+
+
+def settled_value(t, v, end, what):
+    """VREF's mean over the SETTLED seconds before end; it must hold within
+    the band there."""
+    inside = (t >= end - SETTLED) & (t <= end)
+    if np.count_nonzero(inside) < 3:
+        raise PointError(f"{what}: too few points before {end:.6g} s")
+    spread = float(v[inside].max() - v[inside].min())
+    if spread > BAND:
+        raise PointError(f"{what}: VREF moves {spread * 1e3:.3g} mV in the "
+                         f"last microsecond, not settled")
+    return float(np.trapezoid(v[inside], t[inside]) /
+                 (t[inside][-1] - t[inside][0]))
+
+
+def settling(t, v, edge, end, hold, what):
+    """VREF's settling from edge to the value that it holds before end:
+    (seconds, signed largest excursion from that value)."""
+    keep = t <= end
+    t, v = t[keep], v[keep]
+    final = settled_value(t, v, end, what)
+    try:
+        took = recovery_time(t, v, edge, BAND, final, hold=hold,
+                             expect=EXPECT)
+    except SettleError as err:
+        raise PointError(f"{what}: {err}") from None
+    after = v[t > edge] - final
+    return took, float(after[np.argmax(np.abs(after))])
+
+
+def start_and_glitch(top, c):
+    """start_ns and each mode's glitch, from the two transients."""
+    t, v = transient(top, c, fast_start=False)
+    start_lp, _ = settling(t, v, EN_EDGE, TO_FAST, HOLD_START,
+                           "start-up in low power")
+    to_fast = settling(t, v, TO_FAST, TO_LP, HOLD_MODE, "SPEED to fast")
+    to_lp = settling(t, v, TO_LP, t[-1], HOLD_MODE, "SPEED to low power")
+    t, v = transient(top, c, fast_start=True)
+    start_fast, _ = settling(t, v, EN_EDGE, t[-1], HOLD_START,
+                             "start-up in fast mode")
+    return (max(start_lp, start_fast), start_lp, start_fast,
+            {1: to_fast, 0: to_lp})
 
 
 def impedance(top, c, nodesets, tag):
@@ -167,6 +299,10 @@ def main():
     slopes = s0 + share * (s1 - s0)
     curvatures = k0 + share * (k1 - k0)
 
+    # start-up and the SPEED glitch at the corner
+    start, start_lp, start_fast, glitches = start_and_glitch(
+        top, fast.but(fast=0))
+
     fits = {tag: fitted_impedance(top, tag) for tag in ("fast", "lp")}
     params = top.workdir / "model.params"
     lines = [f"vref {code} {v25[code]:.9g} {slopes[code]:.6g} "
@@ -177,6 +313,10 @@ def main():
         for p, r in zip(fit.poles, fit.residues):
             lines.append(f"pole {mode} {p.real:.9g} {p.imag:.9g} "
                          f"{r.real:.9g} {r.imag:.9g}")
+    lines.append(f"start {start * 1e9:.6g}")
+    for mode in (1, 0):
+        took, size = glitches[mode]
+        lines.append(f"glitch {mode} {size:.6g} {took * 1e9:.6g}")
     params.write_text("\n".join(lines) + "\n")
 
     # model against transistors
@@ -212,6 +352,12 @@ def main():
     figure("poles_fast", len(fits["fast"][0].poles))
     figure("poles_lp", len(fits["lp"][0].poles))
     figure("static_err_mv", static * 1e3)
+    figure("start_lp_ns", start_lp * 1e9)
+    figure("start_fast_ns", start_fast * 1e9)
+    figure("glitch_fast_mv", glitches[1][1] * 1e3)
+    figure("glitch_fast_ns", glitches[1][0] * 1e9)
+    figure("glitch_lp_mv", glitches[0][1] * 1e3)
+    figure("glitch_lp_ns", glitches[0][0] * 1e9)
     figure("runs", top.runs)
 
 

@@ -56,6 +56,7 @@ module trabrok #(
   real glitch_decay;
   logic speed_seen;
 
+  // ---- built-in set: placeholder
   // built-in set: the model bench's fit at tt (3.3 V, 27 C, 5 pF) on the
   // extracted core with the schematic second stage; start-up and glitch from
   // the startup and mode benches at tt in the same view
@@ -77,6 +78,7 @@ module trabrok #(
     glitch_v  = '{0.178, -0.213};
     glitch_ns = '{2670.0, 1730.0};
   endtask
+  // ---- end of the built-in set ----
 
   task automatic add_pole(input int mode, input real pr, input real pi,
                           input real rr, input real ri);
