@@ -14,6 +14,7 @@ written.
 """
 
 import sys
+import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,10 +74,12 @@ def read_params(path):
 
 def block(params, run):
     """The lines of the built-in set."""
-    lines = [f"{BEGIN}: typed by benches/model_builtin.py from the model",
-             f"  // bench's parameter file at tt ({run});",
-             "  // not edited by hand",
-             "  task automatic defaults;"]
+    note = (f"{BEGIN.strip()[3:]}: typed by benches/model_builtin.py from "
+            f"the model bench's parameter file at tt ({run}); not edited by "
+            f"hand")
+    lines = textwrap.wrap(note, 78, initial_indent="  // ",
+                          subsequent_indent="  // ")
+    lines.append("  task automatic defaults;")
     for code in range(CODES):
         v25, slope, curvature = params["vref"][code]
         lines.append(f"    v25[{code}] = {v25:.9g}; slope[{code}] = "

@@ -56,27 +56,55 @@ module trabrok #(
   real glitch_decay;
   logic speed_seen;
 
-  // ---- built-in set: placeholder
-  // built-in set: the model bench's fit at tt (3.3 V, 27 C, 5 pF) on the
-  // extracted core with the schematic second stage; start-up and glitch from
-  // the startup and mode benches at tt in the same view
+  // ---- built-in set: typed by benches/model_builtin.py from the model
+  // bench's parameter file at tt (bench model, signoff sim at tt on commit
+  // 685d9dd, extracted core with the schematic second stage); not edited by
+  // hand
   task automatic defaults;
-    for (int code = 0; code < CODES; code++) begin
-      v25[code]       = 1.19960 + 1.7322e-3 * (code - 16);
-      slope[code]     = 8.42e-6 + 6.053e-6 * (code - 16);
-      curvature[code] = -1.861e-7 + 8.35e-10 * (code - 16);
-    end
-    lp_offset = 0.563e-3;
+    v25[0] = 1.17141896; slope[0] = -9.14241e-05; curvature[0] = -2.13521e-07;
+    v25[1] = 1.17308513; slope[1] = -8.56049e-05; curvature[1] = -2.1269e-07;
+    v25[2] = 1.17482829; slope[2] = -7.95168e-05; curvature[2] = -2.11821e-07;
+    v25[3] = 1.17649442; slope[3] = -7.36977e-05; curvature[3] = -2.1099e-07;
+    v25[4] = 1.17831725; slope[4] = -6.73313e-05; curvature[4] = -2.1008e-07;
+    v25[5] = 1.17998337; slope[5] = -6.15122e-05; curvature[5] = -2.09249e-07;
+    v25[6] = 1.18172649; slope[6] = -5.54243e-05; curvature[6] = -2.0838e-07;
+    v25[7] = 1.18339257; slope[7] = -4.96053e-05; curvature[7] = -2.07549e-07;
+    v25[8] = 1.1852964; slope[8] = -4.29561e-05; curvature[8] = -2.06599e-07;
+    v25[9] = 1.18696251; slope[9] = -3.71371e-05; curvature[9] = -2.05768e-07;
+    v25[10] = 1.18870561; slope[10] = -3.10491e-05; curvature[10] = -2.04899e-07;
+    v25[11] = 1.19037168; slope[11] = -2.52303e-05; curvature[11] = -2.04068e-07;
+    v25[12] = 1.19219445; slope[12] = -1.88641e-05; curvature[12] = -2.03159e-07;
+    v25[13] = 1.19386051; slope[13] = -1.30453e-05; curvature[13] = -2.02328e-07;
+    v25[14] = 1.19560356; slope[14] = -6.95752e-06; curvature[14] = -2.01458e-07;
+    v25[15] = 1.1972696; slope[15] = -1.13878e-06; curvature[15] = -2.00627e-07;
+    v25[16] = 1.19925502; slope[16] = 5.79547e-06; curvature[16] = -1.99637e-07;
+    v25[17] = 1.20092109; slope[17] = 1.16144e-05; curvature[17] = -1.98806e-07;
+    v25[18] = 1.20266416; slope[18] = 1.77021e-05; curvature[18] = -1.97937e-07;
+    v25[19] = 1.20433019; slope[19] = 2.35209e-05; curvature[19] = -1.97106e-07;
+    v25[20] = 1.20615291; slope[20] = 2.98869e-05; curvature[20] = -1.96196e-07;
+    v25[21] = 1.20781893; slope[21] = 3.57056e-05; curvature[21] = -1.95365e-07;
+    v25[22] = 1.20956194; slope[22] = 4.17932e-05; curvature[22] = -1.94496e-07;
+    v25[23] = 1.21122792; slope[23] = 4.76118e-05; curvature[23] = -1.93665e-07;
+    v25[24] = 1.21313163; slope[24] = 5.42606e-05; curvature[24] = -1.92716e-07;
+    v25[25] = 1.21479763; slope[25] = 6.00792e-05; curvature[25] = -1.91885e-07;
+    v25[26] = 1.21654061; slope[26] = 6.61667e-05; curvature[26] = -1.91015e-07;
+    v25[27] = 1.21820657; slope[27] = 7.19852e-05; curvature[27] = -1.90184e-07;
+    v25[28] = 1.22002937; slope[28] = 7.83515e-05; curvature[28] = -1.89275e-07;
+    v25[29] = 1.22169535; slope[29] = 8.417e-05; curvature[29] = -1.88444e-07;
+    v25[30] = 1.22343831; slope[30] = 9.02575e-05; curvature[30] = -1.87575e-07;
+    v25[31] = 1.22510425; slope[31] = 9.60759e-05; curvature[31] = -1.86744e-07;
+    lp_offset = 0.000323621;
     poles     = '{0, 0};
-    add_pole(1, -2.0017e7, 0.0,     -1.0852e10, 0.0);
-    add_pole(1, -2.4199e7, 2.6850e7, 1.7662e10, 6.3023e9);
-    add_pole(1, -9.7178e7, 0.0,      1.4407e10, 0.0);
-    add_pole(0, -4.7670e6, 0.0,     -8.1786e9,  0.0);
-    add_pole(0, -2.3510e7, 1.0831e7, 2.2585e10, -3.7512e9);
-    add_pole(0, -1.5708e8, 0.0,      2.2271e9,  0.0);
-    start_ns  = 2640.0;
-    glitch_v  = '{0.178, -0.213};
-    glitch_ns = '{2670.0, 1730.0};
+    add_pole(1, -3723924.64, 0, 43308245.4, 0);
+    add_pole(1, -17650562.3, 0, -3.7389246e+09, 0);
+    add_pole(1, -74045876.9, 0, -2.0717708e+10, 0);
+    add_pole(1, -50558492.9, 72581488.1, 3.38237055e+10, -3.70425721e+09);
+    add_pole(1, -176855045, 0, -4.42504875e+09, 0);
+    add_pole(0, -4695967.1, 2053991.16, -884141271, -259938740);
+    add_pole(0, -46387209, 102041247, 2.02622121e+10, -7.89997364e+09);
+    start_ns  = 1601.8;
+    glitch_v[1] = -0.111299; glitch_ns[1] = 1665.62;
+    glitch_v[0] = 0.089272; glitch_ns[0] = 2271.77;
   endtask
   // ---- end of the built-in set ----
 
