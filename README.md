@@ -63,6 +63,7 @@ empty.
 | start-up, worst of four cases (startup.t_start_us) | <= 50 us | 2.51 us | ss_hot | extracted core | startup |
 | model against transistors, kick recovery, both modes (model.rec_err_pct) | <= 25% | 13.6% | tt, low power | model and extracted core | model |
 | the model's own fast kick recovery (model.t_rec_fast_ns) | <= 200 ns | 70.5 ns (tt 67.9 ns) | ss_cold | model | model |
+| the model as it ships, on its built-in set, against transistors, kick recovery, both modes (model.builtin_err_pct) | <= 25% | 13.6% | tt, low power | model and extracted core | model |
 | stretch: box drift (drift.ppm_per_c) | <= 30 ppm/C | 6.75 ppm/C | tt, 3.6 V | extracted core | drift |
 | stretch: supply rejection at 100 kHz, fast (psrr.fast_100k_db) | >= 40 dB | 44.3 dB | ss_hot | extracted core | psrr |
 | phase margin with fast bias and Cc_lp in (loop.pm_tr_deg) | >= 45 deg | 99.0 deg | tt, 5 pF | extracted core | loop |
@@ -83,12 +84,13 @@ empty.
 | planted faults caught (signoff faults) | 4 of 4 | 4 of 4 | as aimed | as aimed | faults |
 
 The rows on the transition state, gain margin, mode offset, start-up peak,
-supply step and supply-rejection band are the project's own, at the
-corners of the specification; so is the row on the npn devices' VCE during
-start-up, which holds the specification's 1.5 V at its 3.6 V supply at
-every corner. The faults are plate_holder_never_on (fails
-mode_glitch_lp), miller_cap_width_slip (a decimal slip in the fast Miller
-capacitor's width: the model refitted on the faulted circuit predicts
+supply step and supply-rejection band are the project's own, at the corners
+of the specification; so is the row on the npn devices' VCE during start-up,
+which holds the specification's 1.5 V at its 3.6 V supply at every corner;
+and so is model_builtin, which runs the model as it ships, on its built-in
+set, against the transistors at tt. The faults are plate_holder_never_on
+(fails mode_glitch_lp), miller_cap_width_slip (a decimal slip in the fast
+Miller capacitor's width: the model refitted on the faulted circuit predicts
 278 ns at tt, so model_fast fails), en_sync_resets_low (fails the logic
 bench) and trim_riser_on_next_track (a layout slip that LVS catches, in
 signoff/core.toml). The supply-rejection stretch row is met since the Miller
@@ -141,7 +143,10 @@ extract` writes the netlist that the benches simulate. One bench at one
 corner while designing: `make bench-kick_fast CORNER=ss_cold`. The model's
 long runs, outside CI: `make model-fit` (the model bench at MODEL_CORNER,
 tt by default), then `make model-sweep` and `make model-train`
-(doc/model.md). `.ci/run` installs what CI needs and runs `make test`.
+(doc/model.md); after a change to the circuit, `make model-builtin
+MODEL_RUN="..."` types the fit at tt into the model's built-in set, the one
+it runs on without a parameter file. `.ci/run` installs what CI needs and
+runs `make test`.
 
 On 8 cores the whole `.ci/run` took 43 minutes 5 seconds on commit 9fbe0f2
 at four corners (rows of `signoff run signoff/trabrok.toml` 2088 seconds,

@@ -222,6 +222,11 @@ model/trabrok.sv is a real-number model for system benches in Icarus
 Verilog, with inputs EN, SPEED, TRIM[4:0] and temperature and a real VREF.
 It gives VREF(code, T) as a quadratic about 25 C for each code, a kick's
 recovery from VREF's output impedance fitted in each mode, and the start-up
-and SPEED glitch as constants. Its kick recovery agrees with the transistors
-within 13.6% at tt and ss_cold (CI run of 9fbe0f2; 1.6% in fast mode).
-doc/model.md gives its equations, parameters and limits.
+and SPEED glitch as constants fitted at the same corner. Its kick recovery
+agrees with the transistors within 13.6% at tt and ss_cold (CI run of
+9fbe0f2; 1.6% in fast mode). As it ships, with no parameter file, it runs on
+its built-in set, the model bench's fit at tt (`signoff sim` of bench model
+at tt on commit 685d9dd, extracted core with the schematic second stage);
+figures at another corner need the model bench's parameter file for that
+corner, given as +trabrok_params=FILE. doc/model.md gives its equations,
+parameters and limits.

@@ -654,3 +654,21 @@ edge of the step control rather than in the circuit.
 Fix: abstol 1e-11 in the top bench. Every corner runs, and the kick's
 recovery is within 0.004 ns of the runs with the default abstol at tt,
 ss_cold and ss_hot.
+
+## The model's built-in set was an older circuit's
+
+model/trabrok.sv without a parameter file, as it ships, recovered from the
+fast kick in 147.2 ns and from the low-power kick in 440.9 ns at tt, where
+the transistors take 67.0 and 96.7 ns: 355.9% off (model bench on its
+built-in set, `signoff sim signoff/trabrok.toml model --corner tt` on
+c2c3a17).
+Cause: the built-in poles were the fit of commit 5072742, and start-up and
+glitch constants came from the startup and mode benches of commit 9f17221.
+The compensation changed after that (the Miller capacitors into c2, Cc
+0.45 pF, the vcas bypass), and the set was never typed again. The model
+bench always passes its fresh parameter file, so no CI run used the set.
+Fix: the model bench fits start-up and glitch at its corner too, into its
+parameter file; benches/model_builtin.py types the file of the run at tt
+into the model; and the model bench runs the model once on its built-in set
+against the same transistor kicks, held to 25% at tt by the row
+model_builtin.

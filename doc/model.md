@@ -42,8 +42,8 @@ its run folder, which the model reads with `+trabrok_params=FILE`:
 | vref | code, V25 (V), S (V/C), K (V/C^2) | plain operating points at 3.3 V, fast mode: every code at 25 C, and dc temperature sweeps of codes 0 and 31 from 0 to 110 C |
 | lp_offset | V | code 16 at 25 C in low-power mode |
 | pole | mode (1 fast, 0 low power), Re p, Im p (1/s), Re r, Im r (ohm/s) | .ac of VREF's output impedance, 1 Hz to 1 GHz, with a current injected at VREF, code 16, at the corner's supply and temperature, 5 pF and the kicker's idle load |
-| start | ns | built in |
-| glitch | mode, V, ns | built in |
+| start | ns | two transients from zero at the corner's supply and temperature, code 16, 5 pF: VDDA up in 1 us and EN rising at 5 us, in low power and in fast mode; the slower time from EN's edge to VREF within 1.2 mV of its final value |
+| glitch | mode, V, ns | the low-power transient goes on to fast mode at 15 us and back at 25 us, with bias_fast and cc_small in the logic's make-before-break order, 1.6 us apart; VREF's largest excursion from the new mode's value, with its sign, and the time from the logic's first step (bias_fast rising, cc_small falling) to VREF within 1.2 mV of that value |
 
 The trim moves the PTAT gain, in which VREF is linear, so each code's S and
 K are those of codes 0 and 31 weighted by the code's place between them at
@@ -55,14 +55,22 @@ relative error is within 2%; in the same run the worst relative error of the
 fit is 0.10% in fast mode and 0.55 to 0.62% in low power at tt and
 ss_cold.
 
-Without a parameter file the model uses its built-in set: the fit at tt
-(bench `model`, CI run of commit 5072742, extracted core with the schematic
-second stage), written as V25, S and K linear in the code, and the start-up
-and glitch constants of the startup and
-mode benches at tt (CI run of commit 9f17221, same view): start_ns 2640 (EN
-with the supply up, low power, the slower case), glitch -213 mV settling in
-1730 ns into fast mode and +178 mV in 2670 ns back to low power. The
-start-up and glitch constants are not refitted at other corners.
+The model starts a glitch at its SPEED input. On the transistors the glitch
+starts at the logic's first step, two to three CLK cycles after the SPEED
+pin; on the way back that step is cc_small falling, 1.6 us before bias_fast
+falls.
+
+Without a parameter file the model uses its built-in set, which
+benches/model_builtin.py (`make model-builtin`) types into model/trabrok.sv
+from the model bench's parameter file at tt. The set now built in is that of
+`signoff sim signoff/trabrok.toml model --corner tt` on commit 685d9dd
+(extracted core with the schematic second stage): start_ns 1602 (low power;
+1345 ns in fast mode), glitch -111.3 mV settling in 1666 ns into fast mode
+and +89.3 mV in 2272 ns back to low power. The model bench also runs the
+model on its built-in set against the same transistor kicks, and the row
+model_builtin holds the worst error to 25% at tt. The set is the fit at tt
+only: at another corner the model needs the model bench's parameter file for
+that corner (`make model-fit MODEL_CORNER=ss_cold`).
 
 ## Agreement with the transistors
 
