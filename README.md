@@ -36,7 +36,7 @@ SystemVerilog synthesised to the kit's stdcells.
 
 ## Results
 
-Figures from the CI run of commit 9fbe0f2 (`.ci/run` on a clean clone, empty
+Figures from the CI run of commit dd9f511 (`.ci/run` on a clean clone, empty
 HOME): `signoff run signoff/trabrok.toml` at tt (3.3 V, 27 C), ss_cold
 (3.0 V, 0 C), ss_hot (3.0 V, 110 C) and ff_hot (3.6 V, 110 C); drift and
 mode offset at tt, ss_cold and ff_hot, whose bench sweeps 0 to 110 C and both
@@ -148,34 +148,33 @@ MODEL_RUN="..."` types the fit at tt into the model's built-in set, the one
 it runs on without a parameter file. `.ci/run` installs what CI needs and
 runs `make test`.
 
-On 8 cores the whole `.ci/run` took 43 minutes 5 seconds on commit 9fbe0f2
-at four corners (rows of `signoff run signoff/trabrok.toml` 2088 seconds,
-its three faults' runs 355 seconds, signoff/core.toml about 50 seconds), on
-an otherwise idle machine, which is over the 30-minute aim. The start-up
-bench now also runs at 3.6 V at each corner (eight runs instead of four),
-which adds about 27 minutes of single-thread runs; the other benches' single
-runs took 1.2 to 2.1 times as long as in the CI run of c34412a, whose whole
-`.ci/run` took 26 minutes 12 seconds on the same circuit apart from the
-start-up. Times of single runs in the CI run of 9fbe0f2, from the first to
-the last file each run wrote, beside the other benches:
+On 8 cores the whole `.ci/run` took 59 minutes 9 seconds on commit dd9f511
+at four corners (rows of `signoff run signoff/trabrok.toml` 2890 seconds,
+its three faults' runs 494 seconds, signoff/core.toml about 60 seconds),
+with nothing else started on the machine, which is over the 30-minute aim.
+The CI run of 9fbe0f2, on the same circuit, took 43 minutes 5 seconds; in
+this one every bench's single runs took 1.1 to 1.9 times as long, and the
+model bench also runs its start-up and SPEED transients (68 seconds at tt
+in a run of its own). Times of single runs in the CI run of dd9f511, from
+the first to the last file each run wrote:
 
 | bench | runs | each run | all runs |
 |---|---|---|---|
-| trim | 90 (30 samples at three corners) | 62 to 105 s | 114.6 min |
-| startup | 8 (four corners, the corner's supply and 3.6 V; four cases in parallel) | 187 to 216 s | 27.3 min |
-| top | 4 | 298 to 329 s | 21.2 min |
-| kick_lp | 8 (four corners, 0 and 5 pF) | 120 to 141 s | 17.3 min |
-| kick_fast | 8 | 105 to 127 s | 15.5 min |
-| loop | 8 | 84 to 126 s | 13.5 min |
-| model | 2 (tt, ss_cold) | 363 to 438 s | 13.3 min |
-| seq | 4 | 169 to 206 s | 12.4 min |
-| drift | 6 (three corners, 3.0 and 3.6 V) | 97 to 121 s | 10.7 min |
-| supply_step | 4 | 141 to 159 s | 10.0 min |
-| mode | 4 | 80 to 93 s | 5.8 min |
-| psrr | 4 | 46 to 72 s | 3.7 min |
-| idd | 1 (tt) | 134 s | 2.2 min |
-| logic | 1 | 68 s | 1.1 min |
-| flow | 1 | 64 s | 1.1 min |
+| trim | 90 (30 samples at three corners) | 87 to 135 s | 154.9 min |
+| startup | 8 (four corners, the corner's supply and 3.6 V; four cases in parallel) | 236 to 292 s | 36.3 min |
+| top | 4 | 441 to 475 s | 30.6 min |
+| kick_lp | 8 (four corners, 0 and 5 pF) | 199 to 211 s | 27.4 min |
+| kick_fast | 8 | 168 to 185 s | 23.5 min |
+| model | 2 (tt, ss_cold) | 640 to 651 s | 21.5 min |
+| loop | 8 | 116 to 184 s | 19.6 min |
+| seq | 4 | 234 to 252 s | 16.1 min |
+| drift | 6 (three corners, 3.0 and 3.6 V) | 131 to 163 s | 14.6 min |
+| supply_step | 4 | 158 to 174 s | 11.0 min |
+| mode | 4 | 99 to 134 s | 7.8 min |
+| psrr | 4 | 67 to 109 s | 5.7 min |
+| idd | 1 (tt) | 251 s | 4.2 min |
+| logic | 1 | 94 s | 1.6 min |
+| flow | 1 | 91 s | 1.5 min |
 
 ## Layout of the project
 

@@ -226,7 +226,8 @@ and SPEED glitch as constants fitted at the same corner. Its kick recovery
 agrees with the transistors within 13.6% at tt and ss_cold (CI run of
 9fbe0f2; 1.6% in fast mode). As it ships, with no parameter file, it runs on
 its built-in set, the model bench's fit at tt (`signoff sim` of bench model
-at tt on commit 685d9dd, extracted core with the schematic second stage);
-figures at another corner need the model bench's parameter file for that
-corner, given as +trabrok_params=FILE. doc/model.md gives its equations,
+at tt on commit 685d9dd, extracted core with the schematic second stage),
+whose kick recovery is within 13.6% of the transistors' at tt (CI run of
+dd9f511); figures at another corner need the model bench's parameter file
+for that corner, given as +trabrok_params=FILE. doc/model.md gives its equations,
 parameters and limits.

@@ -68,9 +68,14 @@ from the model bench's parameter file at tt. The set now built in is that of
 1345 ns in fast mode), glitch -111.3 mV settling in 1666 ns into fast mode
 and +89.3 mV in 2272 ns back to low power. The model bench also runs the
 model on its built-in set against the same transistor kicks, and the row
-model_builtin holds the worst error to 25% at tt. The set is the fit at tt
-only: at another corner the model needs the model bench's parameter file for
-that corner (`make model-fit MODEL_CORNER=ss_cold`).
+model_builtin holds the worst error to 25% at tt: 13.6% there, the same as
+the fit of the run, in the CI run of dd9f511. The set is the fit at tt only:
+at another corner the model needs the model bench's parameter file for that
+corner (`make model-fit MODEL_CORNER=ss_cold`, then +trabrok_params=FILE).
+At ss_cold the same CI run fitted start_ns 1976 (1655 ns in fast mode) and
+glitches of -95.3 mV in 1669 ns and +75.3 mV in 1987 ns; the kick
+recovery of the built-in set there happens to lie within 3.3% of the
+transistors'.
 
 ## Agreement with the transistors
 
@@ -126,6 +131,8 @@ the patched copy):
 The refitted model still follows the faulted transistors in fast mode (2.4%
 at tt and 3.4% at ss_cold), so the fault shows in the model's own figure and
 not only as a disagreement.
+The built-in set does not follow the fault, so in the fault's run of the CI
+run of dd9f511 model_builtin misses too: 76.2% at tt.
 
 ## Long runs
 
