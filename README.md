@@ -91,7 +91,7 @@ and so is model_builtin, which runs the model as it ships, on its built-in
 set, against the transistors at tt. The faults are plate_holder_never_on
 (fails mode_glitch_lp), miller_cap_width_slip (a decimal slip in the fast
 Miller capacitor's width: the model refitted on the faulted circuit predicts
-278 ns at tt, so model_fast fails), en_sync_resets_low (fails the logic
+279 ns at tt, so model_fast fails), en_sync_resets_low (fails the logic
 bench) and trim_riser_on_next_track (a layout slip that LVS catches, in
 signoff/core.toml). The supply-rejection stretch row is met since the Miller
 capacitors feed Q2's collector through the cascode (doc/failures.md, "Supply

@@ -48,7 +48,7 @@ its run folder, which the model reads with `+trabrok_params=FILE`:
 The trim moves the PTAT gain, in which VREF is linear, so each code's S and
 K are those of codes 0 and 31 weighted by the code's place between them at
 25 C. A temperature sweep of code 16 checks this; its largest error
-(static_err_mv) is 0.13 mV at tt and ss_cold (CI run of c34412a, extracted
+(static_err_mv) is 0.13 mV at tt and ss_cold (CI run of dd9f511, extracted
 core with the schematic second stage). The impedance is fitted by vector
 fitting (meas/fit.py), at the lowest even order from 4 up whose worst
 relative error is within 2%; in the same run the worst relative error of the
@@ -86,18 +86,18 @@ code 16, run as a transient from the same operating point as the .ac. That
 transient is never a fit input. Both recoveries are read by meas.settle with
 the kick rows' band (1.2 mV) and hold (200 ns fast, 1 us low power).
 
-Figures from the CI run of commit c34412a (`.ci/run` on a clean clone,
+Figures from the CI run of commit dd9f511 (`.ci/run` on a clean clone,
 bench `model`), extracted core with the schematic second stage, 5 pF:
 
 | corner | mode | model | transistors | error |
 |---|---|---|---|---|
-| tt | fast | 67.8 ns | 66.9 ns | 1.4% |
-| tt | low power | 109.8 ns | 96.7 ns | 13.6% |
-| ss_cold | fast | 70.4 ns | 69.3 ns | 1.6% |
-| ss_cold | low power | 115.4 ns | 106.4 ns | 8.5% |
+| tt | fast | 67.9 ns | 67.0 ns | 1.4% |
+| tt | low power | 109.9 ns | 96.7 ns | 13.6% |
+| ss_cold | fast | 70.5 ns | 69.4 ns | 1.6% |
+| ss_cold | low power | 115.5 ns | 106.4 ns | 8.5% |
 
 The transistor figures lie within 1 ns of those of the kick_fast and
-kick_lp rows at the same corner and load in that run (66.9 and 96.3 ns at
+kick_lp rows at the same corner and load in that run (66.9 and 96.4 ns at
 tt), which start from a power-up transient instead of an operating point and
 open their discharge switch 10 ns before the transmission gate closes. The
 low-power kick recovers through the second stage's local loop, faster than
@@ -118,18 +118,18 @@ and model_fast must fail. At a quarter of its area, the earlier form of this
 fault, the loop with its Miller capacitors into c2 still recovers in 167 ns
 at tt, within the row (design failures).
 
-Figures from the fault's run in the CI run of commit c34412a (model bench on
+Figures from the fault's run in the CI run of commit dd9f511 (model bench on
 the patched copy):
 
 | corner | model fast | transistors fast | model low power | transistors low power | model_fast |
 |---|---|---|---|---|---|
-| tt, as drawn | 67.8 ns | 66.9 ns | 109.8 ns | 96.7 ns | met |
-| tt, fault | 278.5 ns | 285.2 ns | 129.2 ns | 104.0 ns | fails |
-| ss_cold, as drawn | 70.4 ns | 69.3 ns | 115.4 ns | 106.4 ns | met |
-| ss_cold, fault | 289.9 ns | 300.0 ns | 129.7 ns | 111.5 ns | fails |
+| tt, as drawn | 67.9 ns | 67.0 ns | 109.9 ns | 96.7 ns | met |
+| tt, fault | 279.0 ns | 285.7 ns | 129.3 ns | 104.0 ns | fails |
+| ss_cold, as drawn | 70.5 ns | 69.4 ns | 115.5 ns | 106.4 ns | met |
+| ss_cold, fault | 291.1 ns | 300.9 ns | 129.7 ns | 111.6 ns | fails |
 
 The refitted model still follows the faulted transistors in fast mode (2.4%
-at tt and 3.4% at ss_cold), so the fault shows in the model's own figure and
+at tt and 3.3% at ss_cold), so the fault shows in the model's own figure and
 not only as a disagreement.
 The built-in set does not follow the fault, so in the fault's run of the CI
 run of dd9f511 model_builtin misses too: 76.2% at tt.
