@@ -33,7 +33,8 @@ from oppoint import (CODES, Conditions, PointError, Top, corner, figure,
 from model_runs import RunError, compile_bench, simulate
 from meas.fit import FitError, best_fit
 from meas.raw import RawError, read
-from meas.settle import SettleError, edge_time, recovery_time
+from meas.settle import (SettleError, edge_time, recovery_time,
+                          window_mean)
 
 AC = "ac dec 40 1 1g"
 SPAN = (0.0, 110.0)
@@ -105,6 +106,7 @@ def transient_sources(c, fast_start):
         bf = step_wave(v, (TO_FAST, True), (TO_LP + GAP, False))
         ccs = step_wave(v, (TO_FAST + GAP, True), (TO_LP, False))
     waves = {"en": en, "bf": bf, "ccs": ccs}
+    # klu, as in the mode bench
     lines = [f"vdda vdda 0 {pwl((0, 1e-6), (1e-6, v))}", ".options klu"]
     for pin, wave in waves.items():
         lines += [f"v{pin} s{pin} 0 {wave}", f"r{pin} s{pin} {pin} 1k"]
@@ -122,21 +124,11 @@ def transient_sources(c, fast_start):
 
 
 def transient(top, c, fast_start):
-    """One start-up transient; its time, VREF and the pins' sources."""
+    """One of the two transients: its time points and VREF."""
     tag = "start_fast" if fast_start else "start_lp"
-    stop = STOP["fast" if fast_start else "lp"]
-    raw = top._raw(tag)
-    for limit in (20e-9, 10e-9):
-        control = ["save v(vref)",
-                   f"tran 1n {stop:.6g} 0 {limit:.6g}",
-                   f"write {raw.name}"]
-        try:
-            top._run(top._deck(c, transient_sources(c, fast_start), {},
-                               control, bounded=False), tag)
-            break
-        except PointError:
-            if limit == 10e-9:
-                raise
+    raw = top.transient(c, transient_sources(c, fast_start), ["save v(vref)"],
+                        STOP["fast" if fast_start else "lp"], tag, step=1e-9,
+                        limits=(20e-9, 10e-9))
     try:
         plot = read(raw, ["v(vref)"])
     except RawError as err:
@@ -144,26 +136,17 @@ def transient(top, c, fast_start):
     return np.asarray(plot.scale).real, np.asarray(plot["v(vref)"]).real
 
 
-def settled_value(t, v, end, what):
-    """VREF's mean over the SETTLED seconds before end; it must hold within
-    the band there."""
-    inside = (t >= end - SETTLED) & (t <= end)
-    if np.count_nonzero(inside) < 3:
-        raise PointError(f"{what}: too few points before {end:.6g} s")
-    spread = float(v[inside].max() - v[inside].min())
-    if spread > BAND:
-        raise PointError(f"{what}: VREF moves {spread * 1e3:.3g} mV in the "
-                         f"last microsecond, not settled")
-    return float(np.trapezoid(v[inside], t[inside]) /
-                 (t[inside][-1] - t[inside][0]))
-
-
 def settling(t, v, edge, end, hold, what):
-    """VREF's settling from edge to the value that it holds before end:
-    (seconds, signed largest excursion from that value)."""
+    """VREF's settling from edge to the value that it holds over the
+    SETTLED seconds before end: (seconds, signed largest excursion from that
+    value)."""
     keep = t <= end
     t, v = t[keep], v[keep]
-    final = settled_value(t, v, end, what)
+    final, spread = window_mean(t, v, end - SETTLED, end)
+    if spread > BAND:
+        raise PointError(f"{what}: VREF moves {spread * 1e3:.3g} mV in the "
+                         f"{SETTLED * 1e6:g} us before {end * 1e6:g} us, not "
+                         f"settled")
     try:
         took = recovery_time(t, v, edge, BAND, final, hold=hold,
                              expect=EXPECT)

@@ -451,22 +451,34 @@ class Top:
 
         A stall ("timestep too small") depends on the step history, so a run
         that fails is tried again with a shorter step limit, twice at most."""
-        raw = self._raw("settle")
-        for limit in SETTLE_STEPS:
-            control = self._listed("save") + [
-                f"tran {limit:.6g} {stop:.6g} {stop - 0.1e-6:.6g} "
-                f"{limit:.6g}",
-                f"write {raw.name}"]
-            try:
-                self._run(self._deck(c, self._fixed(c, ramp=True), {},
-                                     control, bounded=False), "settle")
-                break
-            except PointError:
-                if limit == SETTLE_STEPS[-1]:
-                    raise
+        raw = self.transient(c, self._fixed(c, ramp=True),
+                             self._listed("save"), stop, "settle",
+                             start=stop - 0.1e-6)
         point = self._points(raw)[1][-1]
         self.check(point, c, "settled transient")
         return point
+
+    def transient(self, c, sources, saves, stop, tag, step=None, start=0.0,
+                  limits=SETTLE_STEPS):
+        """A transient from zero with the given sources, saving what the
+        save lines name from start on; each step limit in turn where a run
+        stalls. step is the printing step, the limit where not given.
+
+        Returns the path of its raw file."""
+        raw = self._raw(tag)
+        for limit in limits:
+            control = list(saves) + [
+                f"tran {step or limit:.6g} {stop:.6g} {start:.6g} "
+                f"{limit:.6g}",
+                f"write {raw.name}"]
+            try:
+                self._run(self._deck(c, sources, {}, control, bounded=False),
+                          tag)
+                break
+            except PointError:
+                if limit == limits[-1]:
+                    raise
+        return raw
 
     def op(self, c, nodesets, analyses=()):
         """A plain op from nodesets taken in c's mode, then any further

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-__all__ = ["SettleError", "edge_time", "recovery_time"]
+__all__ = ["SettleError", "edge_time", "recovery_time", "window_mean"]
 
 
 class SettleError(ValueError):
@@ -31,8 +31,9 @@ def _at(t, v, x):
     return float(np.interp(x, t, v))
 
 
-def _window(t, v, a, b):
-    """Time-weighted mean of v over [a, b], and its spread there."""
+def window_mean(t, v, a, b):
+    """Time-weighted mean of v over [a, b], and its spread there; v is
+    interpolated linearly at both ends."""
     inside = (t > a) & (t < b)
     tw = np.concatenate(([a], t[inside], [b]))
     vw = np.concatenate(([_at(t, v, a)], v[inside], [_at(t, v, b)]))
@@ -125,7 +126,7 @@ def recovery_time(t, v, t_edge, band, reference=None, *, hold,
             raise SettleError(
                 f"final window {w:.6g} s does not fit in the "
                 f"{t[-1] - t_edge:.6g} s after the edge")
-        reference, spread = _window(t, v, t[-1] - w, t[-1])
+        reference, spread = window_mean(t, v, t[-1] - w, t[-1])
         if spread > band:
             raise SettleError(
                 f"v moves {spread:.6g} within the last {w:.6g} s, more "
@@ -136,7 +137,7 @@ def recovery_time(t, v, t_edge, band, reference=None, *, hold,
             raise SettleError(
                 f"reference window {w:.6g} s does not fit in the "
                 f"{t_edge - t[0]:.6g} s before the edge")
-        reference, spread = _window(t, v, t_edge - w, t_edge - w / 10)
+        reference, spread = window_mean(t, v, t_edge - w, t_edge - w / 10)
         if spread > band:
             raise SettleError(
                 f"v moves {spread:.6g} within the {w:.6g} s before the edge, "

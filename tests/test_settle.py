@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import figure, meas_cli, write_raw
-from meas.settle import SettleError, edge_time, recovery_time
+from meas.settle import SettleError, edge_time, recovery_time, window_mean
 
 REF, STEP, BAND, TAU = 1.2, 50e-3, 1.2e-3, 40e-9
 T_EDGE, T_END = 1e-6, 2e-6
@@ -349,3 +349,16 @@ def test_cli_stop_crops_the_record(tmp_path):
     assert figure(out, "t_ns") > 499
     code, out = meas_cli(*args, "--stop", 3e-6)
     assert code == 2 and "outside" in out
+
+
+def test_window_mean_interpolates_its_ends():
+    t = np.arange(11.0)
+    v = 2 * t
+    mean, spread = window_mean(t, v, 2.5, 4.5)
+    assert mean == pytest.approx(7.0)
+    assert spread == pytest.approx(4.0)
+    # a step inside the window counts by the time it holds
+    step = np.where(t < 6, 0.0, 1.0)
+    mean, spread = window_mean(t, step, 5.0, 9.0)
+    assert mean == pytest.approx(3.5 / 4)
+    assert spread == pytest.approx(1.0)
