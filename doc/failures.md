@@ -661,7 +661,7 @@ model/trabrok.sv without a parameter file, as it ships, recovered from the
 fast kick in 147.2 ns and from the low-power kick in 440.9 ns at tt, where
 the transistors take 67.0 and 96.7 ns: 355.9% off (model bench on its
 built-in set, `signoff sim signoff/trabrok.toml model --corner tt` on
-c2c3a17).
+c2c3a17; extracted core with the schematic second stage).
 Cause: the built-in poles were the fit of commit 5072742, and start-up and
 glitch constants came from the startup and mode benches of commit 9f17221.
 The compensation changed after that (the Miller capacitors into c2, Cc

@@ -72,8 +72,8 @@ model_builtin holds the worst error to 25% at tt: 13.6% there, the same as
 the fit of the run, in the CI run of dd9f511. The set is the fit at tt only:
 at another corner the model needs the model bench's parameter file for that
 corner (`make model-fit MODEL_CORNER=ss_cold`, then +trabrok_params=FILE).
-At ss_cold the same CI run fitted start_ns 1976 (1655 ns in fast mode) and
-glitches of -95.3 mV in 1669 ns and +75.3 mV in 1987 ns; the kick
+At ss_cold the same CI run (same view) fitted start_ns 1976 (1655 ns in fast
+mode) and glitches of -95.3 mV in 1669 ns and +75.3 mV in 1987 ns; the kick
 recovery of the built-in set there happens to lie within 3.3% of the
 transistors'.
 
